@@ -1,0 +1,63 @@
+docmixfe conversion gain testbench
+*==============================================================================
+* conv.sp    conversion gain, gain step and power
+*==============================================================================
+.include ../circuit/docmixfe.sp
+.include lib/lo_balun.sp
+.include lib/if_load.sp
+
+* ---- tone plan --------------------------------------------------------------
+* Every tone sits on the 20 MHz grid, so each 50 ns window is coherent.
+.param frf     = 3.7e9
+.param fif     = 20e6
+.param flo     = {frf - fif}
+.param prf_dbm = -40
+.param plo_dbm = -3
+.param vrf     = {2*sqrt(100*1e-3*pwr(10, prf_dbm/10))}
+.param vlo     = {2*sqrt(100*1e-3*pwr(10, plo_dbm/10))}
+.param tstop   = 300n
+.param tmax    = {1/(20*frf)}
+.csparam frf_c   = {frf}
+.csparam flo_c   = {flo}
+.csparam vrf_c   = {vrf}
+.csparam vdd_c   = {vdd}
+.csparam tstop_c = {tstop}
+.csparam tmax_c  = {tmax}
+
+* ---- sources ----------------------------------------------------------------
+Vsupply vdd     0       {vdd}
+Iref    vdd     iref    50u
+Vrf     rf_emf  0       dc 0 sin(0 {vrf} {frf})
+Rrf     rf_emf  rfin    50
+Vlo     lo_emf  0       dc 0 sin(0 {vlo} {flo})
+Rlo     lo_emf  lo_in   50
+Xbalun  lo_in lop lon tap                           lo_balun
+Vtap    tap     0       0
+Vgain   gain_drive 0    {vdd}
+Rgain   gain_drive gain 1k
+
+* ---- device under test and IF load ------------------------------------------
+Xdut    rfin lop lon ifp ifn gain iref vdd 0        docmixfe
+Xload   ifp ifn 0                                   if_load
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+echo "frf = $&frf_c" > conv.par
+echo "flo = $&flo_c" >> conv.par
+echo "vrf_emf = $&vrf_c" >> conv.par
+echo "vdd = $&vdd_c" >> conv.par
+echo "low_range = 1" >> conv.par
+
+save v(ifp) v(ifn) v(lop) v(lon) v(xdut.lna_out) v(xdut.gp) v(xdut.gn) v(xdut.mixp) v(xdut.mixn) i(vsupply) i(vtap)
+
+* high range
+tran 1p $&tstop_c 0 $&tmax_c
+write conv_hi.raw
+
+* low range
+alter vgain dc = 0
+tran 1p $&tstop_c 0 $&tmax_c
+write conv_lo.raw
+.endc
+.end

@@ -1,0 +1,18 @@
+*==============================================================================
+* docmixfe_cut.sp    top level opened for loop and gate probes
+*==============================================================================
+* Same instances as circuit/docmixfe.sp, with the common-mode loop cut between
+* the error amplifier output (ea_out) and the load gates (vcmfb), and the quad
+* gates brought out. Keep the two files in step.
+.subckt docmixfe_cut rfin lop lon ifp ifn gain iref vdd vss ea_out vcmfb gp gn
+
+Xbias   iref vbn vgq vdd vss                        bias
+Xlna    rfin lna_out vdd vss                        lna
+Xs2d    lna_out gp gn pkp pkn gain vbn vgq vdd vss  s2d
+Xpeakp  vdd pkp                                     ind_q10
+Xpeakn  vdd pkn                                     ind_q10
+Xmixer  gp gn lop lon mixp mixn vcmfb vdd vss       mixer
+Xcmfb   mixp mixn ea_out vbn vdd vss                cmfb
+Xbuffer mixp mixn ifp ifn vdd vss                   buffer
+
+.ends docmixfe_cut

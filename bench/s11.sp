@@ -1,0 +1,46 @@
+docmixfe input match testbench
+*==============================================================================
+* s11.sp    input reflection over the band, both ranges
+*==============================================================================
+.include ../circuit/docmixfe.sp
+.include lib/lo_balun.sp
+.include lib/if_load.sp
+
+* ---- sources ----------------------------------------------------------------
+* LO held off through the balun, so both quad pairs sit at their idle current.
+Vsupply vdd     0       {vdd}
+Iref    vdd     iref    50u
+Vrf     rf_emf  0       dc 0 ac 1
+Rrf     rf_emf  rfin    50
+Rlo     lo_in   0       50
+Xbalun  lo_in lop lon 0                             lo_balun
+Vgain   gain_drive 0    {vdd}
+Rgain   gain_drive gain 1k
+
+* ---- device under test and IF load ------------------------------------------
+Xdut    rfin lop lon ifp ifn gain iref vdd 0        docmixfe
+Xload   ifp ifn 0                                   if_load
+
+.control
+set num_threads=1
+
+* With a 1 V EMF behind 50 ohm, S11 = 2 v(rfin) - 1.
+ac lin 35 2.0e9 3.7e9
+let s11_high = vecmax(db(2*v(rfin) - 1))
+let zin = 50*v(rfin)/(1 - v(rfin))
+let rezin = real(zin[length(zin) - 1])
+
+alter vgain dc = 0
+ac lin 35 2.0e9 3.7e9
+let s11_low = vecmax(db(2*v(rfin) - 1))
+
+let s11_worst = s11_high
+if s11_low > s11_high
+  let s11_worst = s11_low
+end
+echo "s11_db = $&s11_worst"
+echo "s11_hi_db = $&s11_high"
+echo "s11_lo_db = $&s11_low"
+echo "rezin_3g7_ohm = $&rezin"
+.endc
+.end

@@ -1,0 +1,22 @@
+*==============================================================================
+* docmixfe.sp    receive front end top level
+*==============================================================================
+.subckt docmixfe rfin lop lon ifp ifn gain iref vdd vss
+
+* ---- bias -------------------------------------------------------------------
+Xbias   iref vbn vgq vdd vss                        bias
+
+* ---- RF path ----------------------------------------------------------------
+Xlna    rfin lna_out vdd vss                        lna
+Xs2d    lna_out gp gn pkp pkn gain vbn vgq vdd vss  s2d
+Xpeakp  vdd pkp                                     ind_q10
+Xpeakn  vdd pkn                                     ind_q10
+
+* ---- mixer core and common mode ---------------------------------------------
+Xmixer  gp gn lop lon mixp mixn vcmfb vdd vss       mixer
+Xcmfb   mixp mixn vcmfb vbn vdd vss                 cmfb
+
+* ---- IF buffer --------------------------------------------------------------
+Xbuffer mixp mixn ifp ifn vdd vss                   buffer
+
+.ends docmixfe
