@@ -51,7 +51,7 @@ def main():
         raise RunError(f"startup record stops at {time[-1]:g} s, not {stop:g} s")
 
     lna = [plot["v(xdut.xlna.gate)"], plot["v(xdut.lna_out)"]]
-    buffer = [plot["v(xdut.xbuffer.inp_gate)"], plot["v(xdut.xbuffer.inn_gate)"],
+    buffer = [plot["v(xdut.xbuffer.gp)"], plot["v(xdut.xbuffer.gn)"],
               plot["v(ifp)"], plot["v(ifn)"]]
     common = (plot["v(xdut.mixp)"] + plot["v(xdut.mixn)"]) / 2
     reference = final_value(time, plot["v(xdut.xcmfb.vcmref)"])
@@ -67,7 +67,7 @@ def main():
     # operating point at the end of the run
     figure("cm_final_v", cm_final)
     figure("vcmref_v", reference)
-    for name in ("xdut.xlna.gate", "xdut.lna_out", "xdut.xbuffer.inp_gate", "xdut.xbuffer.inn_gate",
+    for name in ("xdut.xlna.gate", "xdut.lna_out", "xdut.xbuffer.gp", "xdut.xbuffer.gn",
                  "ifp", "ifn", "xdut.vbn", "xdut.vgq", "xdut.gp", "xdut.gn"):
         label = name.replace("xdut.", "").replace(".", "_")
         figure(f"op_{label}_v", final_value(time, plot[f"v({name})"]))
