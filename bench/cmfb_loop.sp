@@ -80,16 +80,20 @@ set on_level = "$&onset"
 echo "on_level_v = $&onset" >> cmfb_loop.par
 
 * three loop states: LO off, phase P, phase N
-foreach state off phase_p phase_n
-  if $state eq off
+* ngspice's if compares numbers only, so the states are numbered.
+foreach index 0 1 2
+  if $index = 0
+    set state = off
     alter vhold_p dc = 0
     alter vhold_n dc = 0
   end
-  if $state eq phase_p
+  if $index = 1
+    set state = phase_p
     alter vhold_p dc = $on_level
     alter vhold_n dc = $off_level
   end
-  if $state eq phase_n
+  if $index = 2
+    set state = phase_n
     alter vhold_p dc = $off_level
     alter vhold_n dc = $on_level
   end

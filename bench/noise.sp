@@ -87,12 +87,15 @@ echo "on_level_v = $&onset" >> noise.par
 echo "frf = $&frf_c" >> noise.par
 echo "fif = $&fif_c" >> noise.par
 
-foreach state phase_p phase_n
-  if $state eq phase_p
+* ngspice's if compares numbers only, so the phases are numbered.
+foreach index 1 2
+  if $index = 1
+    set state = phase_p
     alter vhold_p dc = $on_level
     alter vhold_n dc = $off_level
   end
-  if $state eq phase_n
+  if $index = 2
+    set state = phase_n
     alter vhold_p dc = $off_level
     alter vhold_n dc = $on_level
   end

@@ -26,21 +26,24 @@ set num_threads=1
 
 * With a 1 V EMF behind 50 ohm, S11 = 2 v(rfin) - 1.
 ac lin 35 2.0e9 3.7e9
-let s11_high = vecmax(db(2*v(rfin) - 1))
+let s11_curve = db(2*v(rfin) - 1)
 let zin = 50*v(rfin)/(1 - v(rfin))
+let s11_worst = vecmax(s11_curve)
 let rezin = real(zin[length(zin) - 1])
+set s11_high = "$&s11_worst"
+set rezin_high = "$&rezin"
 
 alter vgain dc = 0
 ac lin 35 2.0e9 3.7e9
-let s11_low = vecmax(db(2*v(rfin) - 1))
-
-let s11_worst = s11_high
-if s11_low > s11_high
-  let s11_worst = s11_low
+let s11_curve = db(2*v(rfin) - 1)
+let s11_low = vecmax(s11_curve)
+let s11_worst = s11_low
+if $s11_high > s11_low
+  let s11_worst = $s11_high
 end
 echo "s11_db = $&s11_worst"
-echo "s11_hi_db = $&s11_high"
+echo "s11_hi_db = $s11_high"
 echo "s11_lo_db = $&s11_low"
-echo "rezin_3g7_ohm = $&rezin"
+echo "rezin_3g7_ohm = $rezin_high"
 .endc
 .end

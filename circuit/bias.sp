@@ -4,9 +4,9 @@
 
 * ---- quad replica ----
 * The replica must match one quad device and its current. Change it here only:
-*   wq, lq, ngq   replica device, now w=8u l=0.13u ng=4
-*   nq            PMOS mirror units of 12.5 uA feeding it, now 2 (25 uA)
-.subckt bias iref vbn vgq vdd vss wq=8u lq=0.13u ngq=4 nq=2
+*   wq, lq, ngq   replica device: four quad devices, w=64u l=0.2u ng=16
+*   nq            PMOS mirror units of 12.5 uA feeding it: 4 (50 uA)
+.subckt bias iref vbn vgq vdd vss wq=64u lq=0.2u ngq=16 nq=4
 
 * ---- reference ----
 * The bench current runs through XRI into the diode, so vbn is exactly the
@@ -21,7 +21,7 @@ XMPD  pg   pg  vdd vdd sg13_lv_pmos w=16u l=1u ng=4      ; 4 units of 12.5 uA, g
 XMPQ  vgq  pg  vdd vdd sg13_lv_pmos w={4u*nq} l=1u ng={nq} ; nq units into the replica
 
 * ---- replica ----
-XMQ   vgq  vgq vss vss sg13_lv_nmos w={wq} l={lq} ng={ngq} ; one quad device, 25 uA, gm/ID 17.6 at VGS 0.47 V (gmid nmos tt)
+XMQ   vgq  vgq vss vss sg13_lv_nmos w={wq} l={lq} ng={ngq} ; four quad devices at 12.5 uA each, VGQ 0.335 V at tt, gm/ID 24 (gmid nmos tt)
 XCGQ  vgq  vss cap_cmim w=52u l=52u                      ; 4 pF bypass
 
 .ends bias
