@@ -52,7 +52,7 @@ meas tran quad_avg avg i(vtap) from=50n to=100n
 meas tran lo_peak max v(lop) from=50n to=100n
 set quad_target = "$&quad_avg"
 set off_level = "$&lo_peak"
-echo "quad_avg_ma = $&quad_avg" > cmfb_loop.par
+echo "quad_avg_a = $&quad_avg" > cmfb_loop.par
 echo "lo_peak_v = $&lo_peak" >> cmfb_loop.par
 
 alter rbal_p = 1e12
@@ -63,6 +63,7 @@ alter rhold_n = 100
 * held level of the conducting side
 alter vhold_n dc = $off_level
 save all
+* the sweep grid below is used again for the crossing
 dc vhold_p -0.4 0.4 0.002
 let quad = i(vhold_p) + i(vhold_n)
 let above = quad - $quad_target
@@ -71,7 +72,7 @@ let index = 0
 while index < length(above) - 1
   if above[index] >= 0
     if above[index + 1] < 0
-      let onset = v(v-sweep)[index] - above[index]*(v(v-sweep)[index + 1] - v(v-sweep)[index])/(above[index + 1] - above[index])
+      let onset = -0.4 + 0.002*(index + above[index]/(above[index] - above[index + 1]))
     end
   end
   let index = index + 1

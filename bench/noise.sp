@@ -69,6 +69,7 @@ alter rhold_n = 100
 * held level of the conducting side
 alter vhold_n dc = $off_level
 save all
+* the sweep grid below is used again for the crossing
 dc vhold_p -0.4 0.4 0.002
 let above = i(vhold_p) + i(vhold_n) - $quad_target
 let onset = 0
@@ -76,13 +77,13 @@ let index = 0
 while index < length(above) - 1
   if above[index] >= 0
     if above[index + 1] < 0
-      let onset = v(v-sweep)[index] - above[index]*(v(v-sweep)[index + 1] - v(v-sweep)[index])/(above[index + 1] - above[index])
+      let onset = -0.4 + 0.002*(index + above[index]/(above[index] - above[index + 1]))
     end
   end
   let index = index + 1
 end
 set on_level = "$&onset"
-echo "quad_avg_ma = $&quad_avg" > noise.par
+echo "quad_avg_a = $quad_target" > noise.par
 echo "on_level_v = $&onset" >> noise.par
 echo "frf = $&frf_c" >> noise.par
 echo "fif = $&fif_c" >> noise.par
@@ -118,14 +119,12 @@ foreach index 1 2
 
   * RF chain noise at frf, referred to the source EMF
   noise v(gp, gn) vrf lin 1 $&frf_c $&frf_c
-  setplot previous
-  let rf_noise = inoise_spectrum[0]
+  let rf_noise = inoise_spectrum
   echo "{$state}_rf_input_noise = $&rf_noise" >> noise.par
 
   * IF chain noise at the IF output
   noise v(ifp, ifn) vrf lin 1 $&fif_c $&fif_c
-  setplot previous
-  let if_noise = onoise_spectrum[0]
+  let if_noise = onoise_spectrum
   echo "{$state}_if_output_noise = $&if_noise" >> noise.par
 end
 .endc

@@ -29,7 +29,7 @@ Xload   ifp ifn 0                                   if_load
 set num_threads=1
 echo "tramp = $&tramp_c" > startup.par
 echo "tstop = $&tstop_c" >> startup.par
-save v(vdd) v(ifp) v(ifn) v(xdut.xlna.gate) v(xdut.lna_out) v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.mixp) v(xdut.mixn) v(xdut.xcmfb.vcmref) v(xdut.vbn) v(xdut.vgq) v(xdut.gp) v(xdut.gn) i(vsupply)
+save v(vdd) v(ifp) v(ifn) v(xdut.xlna.gate) v(xdut.lna_out) v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.mixp) v(xdut.mixn) v(xdut.xcmfb.vcmref) v(xdut.vbn) v(xdut.vgq) v(xdut.gp) v(xdut.gn) v(xdut.xs2d.tail1) v(xdut.xs2d.tail2) v(xdut.xs2d.tail3) v(xdut.xs2d.tail4) i(vsupply)
 tran 1n $&tstop_c 0 5n uic
 write startup.raw
 .endc

@@ -51,7 +51,10 @@ def main():
     figure("pm_deg", min(results.values()), 2)
     values = parameters(os.path.join(folder, "cmfb_loop.par"))
     for name, value in values.items():
-        figure(name, value * (1e3 if name.endswith("_ma") else 1.0), 4)
+        if name.endswith("_a"):
+            figure(name[:-2] + "_ma", 1e3 * value, 4)
+        else:
+            figure(name, value, 4)
 
 
 if __name__ == "__main__":

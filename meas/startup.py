@@ -71,6 +71,8 @@ def main():
                  "ifp", "ifn", "xdut.vbn", "xdut.vgq", "xdut.gp", "xdut.gn"):
         label = name.replace("xdut.", "").replace(".", "_")
         figure(f"op_{label}_v", final_value(time, plot[f"v({name})"]))
+    for unit in range(1, 5):
+        figure(f"s2d_tail{unit}_vds_v", final_value(time, plot[f"v(xdut.xs2d.tail{unit})"]))
     figure("idd_ma", -1e3 * final_value(time, plot["i(vsupply)"]), 3)
 
 
