@@ -9,8 +9,8 @@
 Xbias   iref vbn vgq vdd vss                        bias
 Xlna    rfin lna_out vdd vss                        lna
 Xs2d    lna_out gp gn pkp pkn gain vbn vgq vdd vss  s2d
-Xpeakp  vdd pkp                                     ind_q10
-Xpeakn  vdd pkn                                     ind_q10
+Xpeakp  vdd pkp                                     ind_q10 lval=4n
+Xpeakn  vdd pkn                                     ind_q10 lval=4n
 Xmixer  gp gn lop lon mixp mixn vcmfb vdd vss       mixer
 Xcmfb   mixp mixn ea_out vbn vdd vss                cmfb
 Xbuffer mixp mixn ifp ifn vdd vss                   buffer
