@@ -18,17 +18,17 @@ XM6  ifn  vcmfb  vdd  vdd  sg13_lv_pmos w=60u l=0.3u ng=12   ; as XM5
 
 * ---- common-mode compensation --------------------------------------------------
 * Miller capacitors around the load for common mode only. vcmfb is a virtual
-* ground for the IF, so each capacitor loads its output like 0.73 pF to vss,
+* ground for the IF, so each capacitor loads its output like 1.2 pF to vss,
 * and the differential pole stays above 240 MHz. The rsil zero resistors keep
 * the right-half-plane zero away at the LO-off load current.
-XC1  vcmfb  zp   cap_cmim w=22u l=22u                     ; 0.73 pF
-XR1  zp     ifp  vss  rsil w=0.5u l=36u b=3               ; 2.0 kohm
-XC2  vcmfb  zn   cap_cmim w=22u l=22u                     ; 0.73 pF
-XR2  zn     ifn  vss  rsil w=0.5u l=36u b=3               ; 2.0 kohm
+XC1  vcmfb  zp   cap_cmim w=28u l=28u                     ; 1.18 pF
+XR1  zp     ifp  vss  rsil w=0.5u l=54u b=3               ; 3.0 kohm
+XC2  vcmfb  zn   cap_cmim w=28u l=28u                     ; 1.18 pF
+XR2  zn     ifn  vss  rsil w=0.5u l=54u b=3               ; 3.0 kohm
 
 * ---- estimated wire loads ------------------------------------------------------
-Cwzp   zp     vss  0.11p                                  ; MIM bottom plate, 15 %
-Cwzn   zn     vss  0.11p                                  ; MIM bottom plate, 15 %
+Cwzp   zp     vss  0.18p                                  ; MIM bottom plate, 15 %
+Cwzn   zn     vss  0.18p                                  ; MIM bottom plate, 15 %
 Cwifp  ifp    vss  15f                                    ; IF routing
 Cwifn  ifn    vss  15f                                    ; IF routing
 Cwlop  lop    vss  15f                                    ; LO routing
