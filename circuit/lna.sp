@@ -1,21 +1,33 @@
 *==============================================================================
 * lna.sp    inverter LNA with resistive feedback
 *==============================================================================
-.subckt lna rfin out vdd vss
+.subckt lna rfin out vbn vdd vss
 
 * ---- input --------------------------------------------------------------------
-XCIN   rfin     gate     cap_cmim w=51u l=51u                  $ 3.9 pF DC block, -11 ohm at 3.7 GHz
-CwIN   rfin     vss      390f                                  $ MIM bottom plate, 10 %, on the pad side
-CwG    gate     vss      10f                                   $ gate wiring
+* The series inductor cancels most of the gate and Miller capacitance across the
+* band. Without it S11 at 3.7 GHz reads about -6 dB at slow_hot.
+XLIN   rfin      pad       ind_q10 lval=1.7n                     $ +40 ohm at 3.7 GHz, 3 ohm loss
+XCIN   pad       gate      cap_cmim w=45u l=45u                  $ 3.0 pF DC block
+CwIN   pad       vss       304f                                  $ MIM bottom plate, 10 %, on the pad side
+CwG    gate      vss       10f                                   $ gate wiring
 
 * ---- feedback -----------------------------------------------------------------
-* The series inductor raises the feedback impedance toward 3.7 GHz. Against Rf
-* alone it adds 5 dB of gain there and 2 dB of S11 margin at tt.
-XRF    out      feedback vss rsil w=1u l=22.3u b=0             $ 162 ohm (tt), 216 ohm (slow_hot)
-XLF    feedback gate     ind_q10 lval=4.7n                     $ Q 10 at 2.85 GHz, adds 8 ohm
+XRF    out       feedback  vss rsil w=1u l=20.5u b=0             $ 149 ohm (tt)
+XLF    feedback  gate      ind_q10 lval=4.7n                     $ Q 10 at 2.85 GHz
 
 * ---- inverter -----------------------------------------------------------------
-XMN    out      gate     vss vss sg13_lv_nmos w=140u l=0.2u ng=70 $ gm/ID 10, 2.8 mA (own sweep, tt)
-XMP    out      gate     vdd vdd sg13_lv_pmos w=192u l=0.2u ng=96 $ gm/ID 7, trip point 0.54 V (tt)
-CwOUT  out      vss      10f                                   $ output wiring
+XMN    out       gate      vss vss sg13_lv_nmos w=140u l=0.2u ng=70 $ gm/ID 10 at 18 uA/um, L 0.2 um (gmid nmos tt)
+XMP    out       pmos_gate vdd vdd sg13_lv_pmos w=192u l=0.2u ng=96 $ gm/ID 7.1 at 13 uA/um, L 0.2 um (gmid pmos tt)
+CwOUT  out       vss       10f                                   $ output wiring
+
+* ---- PMOS current source ------------------------------------------------------
+* XMP mirrors XMPR 24 to 1, so the inverter draws 2.2 to 2.8 mA at every corner
+* and the NMOS finds its own gate voltage through XRF. A self-biased inverter
+* spreads 11 to 1 in current over the corners, which moves Re(Zin) out of the
+* match window at both ends.
+XMNR   pmos_bias vbn       vss vss sg13_lv_nmos w=8u l=1u ng=2   $ 2 reference copies, 100 uA
+XMPR   pmos_bias pmos_bias vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4 $ 4 fingers of XMP
+XRP    pmos_bias pmos_gate vss rsil w=0.5u l=300u b=0            $ 4.2 kohm, corner near 60 MHz with XCP and XMP
+XCP    gate      pmos_gate cap_cmim w=16u l=16u                  $ 0.38 pF, couples the input to XMP
+CwP    pmos_gate vss       38f                                   $ MIM bottom plate, 10 %, on the PMOS gate side
 .ends lna

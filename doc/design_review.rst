@@ -110,3 +110,46 @@ marked pending in the sign-off pending list is not yet judged.
      - low
      - Bias loop damped by a fast output-side resistor with its midpoint cap.
      - startup_buffer at every corner.
+
+2 Cases from a second reading of the plan
+=========================================
+
+A second reading of the plan against the specification raised three more
+cases. None was simulated at the time of writing this record, because each
+concerns a part that comes later (the drawn core, the iip2 bench and the
+Verilog-A model). Each is carried on the pending list under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Conversion gain and LO-to-RF isolation are set on the extracted core,
+       but the plan judges the drawn core alone. Extracted wiring that costs
+       the mixer gain, or coupling asymmetry at the LO crossing, would not
+       show in conv or lo_leak on schematics.
+     - high
+     - Once the core is drawn, conv and lo_leak (mismatch runs included)
+       simulate its extracted netlist inside the whole circuit.
+     - pending key extracted_core_in_chain
+   * - R2
+     - iip2_yield is judged only at the 1.08 V corners, where the gain ahead
+       of the quad is lowest. Input-referred IIP2 falls dB for dB with that
+       gain, so tt and fast_cold are harder.
+     - high
+     - Project rows holding the same 95 % yield at tt and fast_cold, at both
+       band edges, added with the iip2 bench.
+     - pending key iip2_yield_more_corners
+   * - R3
+     - The buffer's own second-order product turns differential through the
+       inverters' mismatch and is missing from the IIP2 budget and the model.
+     - medium
+     - The buffer's differential second-order term goes into the budget, the
+       model and each draw's block simulations, and the ten-seed model to
+       transistor IIP2 comparison gets a pass limit.
+     - pending key buffer_im2_in_model

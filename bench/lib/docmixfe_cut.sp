@@ -7,7 +7,7 @@
 .subckt docmixfe_cut rfin lop lon ifp ifn gain iref vdd vss ea_out vcmfb gp gn
 
 Xbias   iref vbn vgq vdd vss                        bias
-Xlna    rfin lna_out vdd vss                        lna
+Xlna    rfin lna_out vbn vdd vss                    lna
 Xs2d    lna_out gp gn pkp pkn gain vbn vgq vdd vss  s2d
 Xpeakp  vdd pkp                                     ind_q10 lval=4n
 Xpeakn  vdd pkn                                     ind_q10 lval=4n

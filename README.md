@@ -1,0 +1,90 @@
+# docmixfe
+
+docmixfe is a 2.0 to 3.7 GHz receive front end IP for IHP SG13G2. A single-ended 50 ohm RF input
+drives a self-biased inverter LNA with resistive feedback, an inductively peaked single-to-differential
+stage (S2D) with a 12 dB gain range, and a source-driven switched-gm double-balanced mixer. The LO
+reaches the quad's sources through an external 1:2 balun, so each transconductor is switched through
+its source. A PMOS load with resistive common-mode sensing and one error amplifier sets the mixer
+output common mode, and two self-biased inverters buffer the 20 MHz IF into the load. Every block is
+an ngspice subcircuit on sg13_lv MOS, rsil and cap_cmim, sized from the gm/ID tables in `gmid/`.
+
+## 1 Block diagram
+
+```
+          VDD                          LOP  LON (balun secondary, centre tap at VSS)
+           |                             |    |
+ RFIN --||-+-[LNA]--+--||--[S2D x4 units, steered]==||==[quad M1..M4]====[PMOS load]==||==[buffer]==> IFP/IFN
+        Cin  |  Rf  |            |  Lp Q10               ^      |  ^          | sense R      1 kohm diff
+             +-/\/\-+          GAIN                      | VGQ  |  +--[CMFB EA]+--- VCMREF   + 1 pF/side
+ IREF --> [bias tree] --> S2D tails (vbn), quad gate bias (VGQ replica), EA tail
+```
+
+The blocks are one file each in `circuit/`, and `circuit/docmixfe.sp` holds the instances only.
+
+| Block   | File          | Contents                                                              |
+|---------|---------------|-----------------------------------------------------------------------|
+| lna     | `lna.sp`      | input DC block, inverter (L 0.2 um), rsil feedback with a Q 10 inductor |
+| s2d     | `s2d.sp`      | coupling cap, replica gate bias, four pair units with steering cascodes, GAIN decode, quad-gate high-pass |
+| mixer   | `mixer.sp`    | quad M1..M4, PMOS load pair, common-mode Miller compensation          |
+| cmfb    | `cmfb.sp`     | 1 kohm rsil sense resistors, VCMREF divider, NMOS-input error amplifier |
+| buffer  | `buffer.sp`   | two AC-coupled inverters (L 0.5 um), split self-bias with bypassed midpoint |
+| bias    | `bias.sp`     | IREF reference unit (vbn), VGQ replica of four quad devices          |
+| ind_q10 | `ind_q10.sp`  | lumped inductor, Q 10 at 2.85 GHz                                    |
+
+## 2 Ports
+
+The IP has the following ports.
+
+| Port     | Type   | Description                                                           |
+|----------|--------|-----------------------------------------------------------------------|
+| RFIN     | input  | single-ended 50 ohm RF, DC-blocked on chip                            |
+| LOP, LON | input  | quad sources, driven by the balun secondary, DC return to VSS         |
+| IFP, IFN | output | differential IF, for 1 kohm differential and 1 pF per side to VSS     |
+| GAIN     | input  | CMOS level, 1 selects the high range                                  |
+| IREF     | input  | 50 uA sunk from the bench                                             |
+| VDD, VSS | supply | 1.08 to 1.32 V                                                        |
+
+## 3 Results
+
+RESULTS_TABLE
+
+## 4 LO drive
+
+The LO is -3 dBm available from 50 ohm at frf - 20 MHz, through the bench model of the worst-case
+balun (`bench/lib/lo_balun.sp`: coupled inductors, Q 10, 1.5 dB and 2 degrees of imbalance at its
+loaded secondary). `bench/balun.sp` prints the imbalance, the LO peak at LOP and LON and the quad's
+average current at both band edges.
+
+BALUN_TABLE
+
+## 5 Running it
+
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3
+with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the
+pending list in `signoff/pending`.
+
+Two commands do everything on a fresh machine:
+
+| Command     | What it does                                                                        |
+|-------------|-------------------------------------------------------------------------------------|
+| `make run`  | conversion bench at tt at both band edges; prints the gain and writes `doc/plots/conv_spectrum.png` |
+| `make test` | the pytest cases of the measurement code, then `signoff run signoff/docmixfe.toml`  |
+
+`make sim BENCH=s11 CORNER=slow_cold` runs one bench at one corner while designing, and `make gmid`
+regenerates the device tables. CI runs `.ci/run`, which installs the Python packages and calls
+`make test`; it fails unless the sign-off ends in PASS or OPEN.
+
+## 6 Benches
+
+Every bench is a plain ngspice deck in `bench/`, fed through a real source impedance and loaded by the
+next stage. Transient figures come from coherent FFTs in `meas/` (Python). The table gives the CPU time
+of each bench run from the sign-off logs.
+
+CPU_TABLE
+
+## 7 Open items
+
+`signoff/pending` lists every row that is not met and every part that is not built yet. The design
+review of the plan and its cover are in `doc/design_review.rst`, and the design failures met so far in
+`doc/failures.rst`.
