@@ -16,6 +16,7 @@ docmixfe conversion gain testbench
 .param vrf     = {2*sqrt(100*1e-3*pwr(10, prf_dbm/10))}
 .param vlo     = {2*sqrt(100*1e-3*pwr(10, plo_dbm/10))}
 .param tstop   = 300n
+.param gain_level = 1
 .param tmax    = {1/(20*frf)}
 .csparam frf_c   = {frf}
 .csparam flo_c   = {flo}
@@ -33,7 +34,7 @@ Vlo     lo_emf  0       dc 0 sin(0 {vlo} {flo})
 Rlo     lo_emf  lo_in   50
 Xbalun  lo_in lop lon tap                           lo_balun
 Vtap    tap     0       0
-Vgain   gain_drive 0    {vdd}
+Vgain   gain_drive 0    {gain_level*vdd}
 Rgain   gain_drive gain 1k
 
 * ---- device under test and IF load ------------------------------------------
@@ -49,14 +50,17 @@ echo "vrf_emf = $&vrf_c" >> conv.par
 echo "vdd = $&vdd_c" >> conv.par
 echo "low_range = 1" >> conv.par
 
-save v(ifp) v(ifn) v(lop) v(lon) v(xdut.lna_out) v(xdut.gp) v(xdut.gn) v(xdut.mixp) v(xdut.mixn) i(vsupply) i(vtap)
-
 * high range
+save v(ifp) v(ifn) v(lop) v(lon) v(xdut.lna_out) v(xdut.gp) v(xdut.gn) v(xdut.mixp) v(xdut.mixn) i(vsupply) i(vtap)
 tran 1p $&tstop_c 0 $&tmax_c
 write conv_hi.raw
 
 * low range
-alter vgain dc = 0
+* A fresh circuit gives the operating point a clean start. After alter alone
+* it started from the last transient point and fell back to a transient op.
+alterparam gain_level = 0
+reset
+save v(ifp) v(ifn) v(lop) v(lon) v(xdut.lna_out) v(xdut.gp) v(xdut.gn) v(xdut.mixp) v(xdut.mixn) i(vsupply) i(vtap)
 tran 1p $&tstop_c 0 $&tmax_c
 write conv_lo.raw
 .endc

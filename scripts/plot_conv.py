@@ -30,7 +30,7 @@ def spectrum_dbv(path):
 
 def main():
     folder, output = sys.argv[1], sys.argv[2]
-    records = sorted(glob.glob(os.path.join(folder, "**", "conv_hi.raw"), recursive=True))
+    records = sorted(glob.glob(os.path.join(folder, "tt_frf_*", "conv_hi.raw")))
     if not records:
         raise SystemExit(f"no conv_hi.raw under {folder}")
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)

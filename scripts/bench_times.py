@@ -1,0 +1,37 @@
+# ==============================================================================
+# bench_times.py   per-bench run times from a sign-off run folder
+# ==============================================================================
+# Each run's time is taken from its folder: from the deck signoff wrote (run.sp)
+# to the last line of its log (run.log), so it is wall time of one
+# single-threaded ngspice run with the post script. Usage:
+#   python3 scripts/bench_times.py build/signoff/docmixfe/spec
+
+import collections
+import os
+import sys
+
+
+def main():
+    root = sys.argv[1]
+    times = collections.defaultdict(list)
+    for bench in sorted(os.listdir(root)):
+        folder = os.path.join(root, bench)
+        if not os.path.isdir(folder):
+            continue
+        for run in sorted(os.listdir(folder)):
+            deck = os.path.join(folder, run, "run.sp")
+            log = os.path.join(folder, run, "run.log")
+            if os.path.exists(deck) and os.path.exists(log):
+                times[bench].append(os.path.getmtime(log) - os.path.getmtime(deck))
+    if not times:
+        raise SystemExit(f"no runs under {root}")
+    print("| Bench | Runs | Median (s) | Longest (s) | Total (CPU min) |")
+    print("|-------|------|------------|-------------|-----------------|")
+    for bench, values in times.items():
+        values.sort()
+        median = values[len(values) // 2]
+        print(f"| {bench} | {len(values)} | {median:.0f} | {values[-1]:.0f} | {sum(values) / 60:.1f} |")
+
+
+if __name__ == "__main__":
+    main()
