@@ -5,10 +5,11 @@
 .subckt buffer inp inn outp outn vdd vss
 
 * ---- input coupling ----
-* 10 pF keeps the divider against the gate node (1.6 pF with the bottom plate)
-* to 1.4 dB and sets the differential high-pass below 1 MHz with R2.
-XCIP inp gp cap_cmim w=82u l=82u
-XCIN inn gn cap_cmim w=82u l=82u
+* 10 pF against about 2.2 pF at the gate node (bottom plate, R2 parasitic and
+* Miller) loses 1.8 dB. A smaller cap barely lowers the input load, which the
+* gate node limits in series, and it costs gain at the slow corners.
+XCIP inp gp cap_cmim w=82u l=82u                         ; 10 pF
+XCIN inn gn cap_cmim w=82u l=82u                         ; 10 pF
 
 * ---- inverters ----
 * 0.75 mA each at tt, trip point 0.54 V. Every side is its own instance pair so
@@ -19,15 +20,19 @@ XMNN outn gn vss vss sg13_lv_nmos w=32u  l=0.5u ng=8     ; matched to XMNP
 XMPN outn gn vdd vdd sg13_lv_pmos w=104u l=0.5u ng=26    ; matched to XMPP
 
 * ---- self-bias feedback ----
-* R1 10 kohm, R2 80 kohm, midpoint 5 pF. The common-mode loop gain is near 25,
-* so R1 with the midpoint cap is kept fast against R2 with the input cap. The
-* loop poles then stay real and start-up settles about 0.1 us after the ramp.
-XR1P outp midp vss rsil w=0.5u l=73.5u b=9               ; 10 kohm
-XR2P midp gp   vss rsil w=0.5u l=184u  b=31              ; 80 kohm
-XCMP midp vss  cap_cmim w=58u l=58u                      ; 5 pF
-XR1N outn midn vss rsil w=0.5u l=73.5u b=9               ; 10 kohm
-XR2N midn gn   vss rsil w=0.5u l=184u  b=31              ; 80 kohm
-XCMN midn vss  cap_cmim w=58u l=58u                      ; 5 pF
+* The midpoint cap sits between midp and midn, so it bypasses differential
+* signals only. The common-mode loop (gain near 25) then has no midpoint pole
+* and settles without ringing. R2 sets the differential high-pass, which is
+* highest at fast_cold (0.74 MHz there).
+XR1P outp midp vss rsil w=0.5u l=73.5u b=19              ; 20 kohm, light load on the output
+XR2P midp gp   vss rsil w=0.5u l=184u  b=55              ; 140 kohm, high-pass corner
+XR1N outn midn vss rsil w=0.5u l=73.5u b=19              ; 20 kohm, matched to XR1P
+XR2N midn gn   vss rsil w=0.5u l=184u  b=55              ; 140 kohm, matched to XR2P
+
+* Two caps in anti-parallel put one bottom plate on each midpoint, to keep
+* the sides balanced. A larger cap peaks the passband near 3 MHz.
+XCMA midp midn cap_cmim w=21u l=21u                      ; 0.66 pF
+XCMB midn midp cap_cmim w=21u l=21u                      ; 0.66 pF
 
 * ---- differential output shunt ----
 * 3.2 kohm across the outputs sets the gain with the 1 kohm IF load. It carries
@@ -35,8 +40,10 @@ XCMN midn vss  cap_cmim w=58u l=58u                      ; 5 pF
 XRD outp outn vss rsil w=1u l=230u b=1                   ; 3.2 kohm
 
 * ---- wire loads ----
-* bottom plates of XCIP and XCIN, 10 % of 10 pF
-CwGP gp vss 1.0p
-CwGN gn vss 1.0p
+* bottom plates, 10 % of each cap_cmim
+CwGP gp   vss 1.0p
+CwGN gn   vss 1.0p
+CwMP midp vss 0.07p
+CwMN midn vss 0.07p
 
 .ends buffer

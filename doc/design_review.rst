@@ -108,16 +108,17 @@ marked pending in the sign-off pending list is not yet judged.
    * - DR14
      - The buffer's bias loop rang near 1.3 MHz against the 2 us start-up row.
      - low
-     - Bias loop damped by a fast output-side resistor with its midpoint cap.
+     - The self-bias midpoint cap is placed between the two sides, so the
+       common-mode bias loop has no midpoint pole and cannot ring.
      - startup_buffer at every corner.
 
 2 Cases from a second reading of the plan
 =========================================
 
 A second reading of the plan against the specification raised three more
-cases. None was simulated at the time of writing this record, because each
-concerns a part that comes later (the drawn core, the iip2 bench and the
-Verilog-A model). Each is carried on the pending list under the key given.
+cases. Each concerns a part that comes later (the drawn core, the iip2 bench
+and the Verilog-A model), so each is carried on the pending list under the key
+given. Only the third could be shown on a block today, and it held.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +149,12 @@ Verilog-A model). Each is carried on the pending list under the key given.
    * - R3
      - The buffer's own second-order product turns differential through the
        inverters' mismatch and is missing from the IIP2 budget and the model.
-     - medium
+       A run of the buffer alone at slow_cold with ten fixed mismatch seeds
+       (tones of 89 mV differential peak at 15 and 35 MHz, the level of
+       -30 dBm per tone at RFIN) gave a differential IM2 of -65.6 to
+       -80.3 dBc, which refers to +35.6 to +50.3 dBm at RFIN. The worst draw
+       added as a voltage to the +27 dBm budget gives +24.3 dBm.
+     - high
      - The buffer's differential second-order term goes into the budget, the
        model and each draw's block simulations, and the ten-seed model to
        transistor IIP2 comparison gets a pass limit.

@@ -45,3 +45,19 @@ bench then reads -16.9 dB (tt), -16.1 dB (slow_hot), -14.3 dB (slow_cold) and
 decks on the same corner headers still read -10.1 dB worst. A coupling
 capacitor of 1.9 pF met the row at the 10 % estimate but read -5.6 dB at
 slow_hot with 20 %, so the smaller one was kept.
+
+3 Buffer bias loop and high-pass corner
+=======================================
+
+The first buffer had its self-bias midpoints bypassed to VSS with 5 pF each.
+A block testbench showed its high-pass corner at 1.22 MHz at fast_cold,
+above the 1 MHz budget, because the bcs rsil is 14 % low and the corner was
+set at tt. The same bench showed the bias loop ringing (about 0.26 of each
+overshoot left after the next, near 2 MHz at slow_hot), although start-up
+still met its row. Raising the gate-side resistor alone moved the corner but
+kept the ringing. The midpoint capacitor now sits between the two midpoints
+(two 0.66 pF cap_cmim in anti-parallel), so it shorts only the differential
+signal and the common-mode bias loop has no midpoint pole. With 20 kohm and
+140 kohm in the split, the corner is 0.17 to 0.74 MHz over the corners, an
+80 mV common-mode kick recovers without overshoot, and startup_buffer reads
+0.08 to 0.26 us.
