@@ -8,7 +8,7 @@ BENCH   ?= conv
 CORNER  ?= tt
 SIMDIR   = build/signoff/docmixfe.sim.$(BENCH)/spec/$(BENCH)
 
-.PHONY: all run test pytest signoff sim gmid plots clean
+.PHONY: all run test pytest signoff sim balun buffer-im2 times gmid clean
 
 all: run
 
@@ -35,6 +35,18 @@ signoff:
 # ---- design work -------------------------------------------------------------
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# LO balun figures at every corner; no row uses them, so sign-off skips it.
+balun:
+	signoff sim $(CONFIG) balun --samples 0
+
+# Buffer's own differential IM2 at slow_cold, ten fixed mismatch seeds.
+buffer-im2:
+	signoff sim $(CONFIG) buffer_im2 --corner slow_cold --samples 10
+
+# Run time of every bench run of the last sign-off.
+times:
+	$(PYTHON) scripts/bench_times.py build/signoff/docmixfe/spec
 
 gmid:
 	$(PYTHON) gmid/gmid.py

@@ -149,11 +149,12 @@ given. Only the third could be shown on a block today, and it held.
    * - R3
      - The buffer's own second-order product turns differential through the
        inverters' mismatch and is missing from the IIP2 budget and the model.
-       A run of the buffer alone at slow_cold with ten fixed mismatch seeds
-       (tones of 89 mV differential peak at 15 and 35 MHz, the level of
-       -30 dBm per tone at RFIN) gave a differential IM2 of -65.6 to
-       -80.3 dBc, which refers to +35.6 to +50.3 dBm at RFIN. The worst draw
-       added as a voltage to the +27 dBm budget gives +24.3 dBm.
+       ``make buffer-im2`` (bench buffer_im2, the buffer alone at slow_cold,
+       ten fixed mismatch seeds, tones of 89 mV differential peak at 15 and
+       35 MHz, the level of -30 dBm a tone at RFIN) gave a differential IM2
+       of -65.6 to -80.3 dBc on the schematic, which refers to +35.6 to
+       +50.3 dBm at RFIN through 19 dB of gain. The worst draw added as a
+       voltage to the +27 dBm budget gives +24.3 dBm.
      - high
      - The buffer's differential second-order term goes into the budget, the
        model and each draw's block simulations, and the ten-seed model to

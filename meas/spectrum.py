@@ -63,7 +63,12 @@ def settled_tone(time, values, freq, start, window, tolerance_db=0.05):
 
 
 def fit_tones(time, values, freqs, start, stop, drift_order=3):
-    """Least-squares tone amplitudes with a polynomial drift removed."""
+    """Least-squares tone amplitudes with a polynomial drift removed.
+
+    Keep drift_order at 1 when freqs is a full harmonic grid of the window:
+    its lines together nearly span t squared and higher, and the fit then
+    trades drift for tone amplitude.
+    """
     window = stop - start
     points = _points(freqs, window)
     grid, samples = resample(time, values, start, stop, points)

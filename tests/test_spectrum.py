@@ -69,3 +69,15 @@ def test_drift_biases_plain_tone_but_not_fit():
 def test_db_of_zero_fails():
     with pytest.raises(spectrum.SpectrumError):
         spectrum.db(0.0)
+
+
+def test_dense_grid_fit_keeps_an_empty_line_empty():
+    time = np.linspace(0, 2.6e-6, 52001)
+    drift = 0.02 * np.exp(-time / 1e-6)
+    wave = 0.08 * (np.sin(2 * np.pi * 15e6 * time) + np.sin(2 * np.pi * 35e6 * time)) + drift
+    grid = [5e6 * k for k in range(1, 101)]
+    lines = spectrum.fit_tones(time, wave, grid, 2.4e-6, 2.6e-6, drift_order=1)
+    assert abs(lines[15e6]) == pytest.approx(0.08, rel=1e-4)
+    assert abs(lines[20e6]) < 1e-5 * 0.08
+    cubic = spectrum.fit_tones(time, wave, grid, 2.4e-6, 2.6e-6, drift_order=3)
+    assert abs(cubic[20e6]) > 10 * abs(lines[20e6])
