@@ -14,9 +14,9 @@ XCREF  gate_ref  vss       cap_cmim w=36u l=36u                 $ 1.9 pF, AC gro
 * The replica tail gets 80 % of its mirror current, so it settles in the knee.
 * XRREP adds about 0.1 V on top, which sets the main tails near 0.24 V at tt.
 XMREFN pmos_gate vbn       vss vss sg13_lv_nmos w=8u l=1u ng=2  $ 2 reference copies, 100 uA
-XMREFP pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5 $ gm/ID 8, 20 uA a finger (own sweep, tt)
+XMREFP pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5 $ gm/ID 8.3 at 2 uA/um, L 1 um (gmid pmos tt), 20 uA a finger
 XMFEED bias_gate pmos_gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ 4 of 5 fingers, 80 uA into the replica
-XMREP  bias_gate bias_gate rep_source vss sg13_lv_nmos w=6u l=0.13u ng=2 $ pair finger density, gm/ID 11
+XMREP  bias_gate bias_gate rep_source vss sg13_lv_nmos w=6u l=0.13u ng=2 $ pair finger density, gm/ID 12 at 13 uA/um (gmid nmos tt)
 XRREP  rep_source rep_tail vss rsil w=0.5u l=100u b=0           $ 1.4 kohm, tail margin above the knee
 XMRTAIL rep_tail vbn       vss vss sg13_lv_nmos w=8u l=1u ng=2  $ 2 copies, 100 uA capacity
 
@@ -43,8 +43,8 @@ XCSV   select_vdd  vss      cap_cmim w=26u l=26u
 * ---- pair units ---------------------------------------------------------------
 * Units 2 to 4 repeat unit 1. Unit 1 always feeds the load, and its VDD
 * cascodes are kept, held off, so every unit loads its pair drains alike.
-XMT1   tail1     vbn       vss     vss sg13_lv_nmos w=80u l=1u ng=20     $ 20 copies of vbn, 0.90 mA at Vds 0.24 V (tt)
-XMA1   drain_a1  gate_in   tail1   vss sg13_lv_nmos w=30u l=0.13u ng=10  $ gm/ID 11 at L 0.13 um (own sweep, tt), 0.45 mA
+XMT1   tail1     vbn       vss     vss sg13_lv_nmos w=80u l=1u ng=20     $ 20 copies of vbn, 0.90 mA at Vds 0.24 V, gm/ID 7.3 (gmid nmos L 1 um tt)
+XMA1   drain_a1  gate_in   tail1   vss sg13_lv_nmos w=30u l=0.13u ng=10  $ gm/ID 11.8 at 15 uA/um, L 0.13 um (gmid nmos tt), 0.45 mA
 XMB1   drain_b1  gate_ref  tail1   vss sg13_lv_nmos w=30u l=0.13u ng=10  $ matches XMA1
 XKLA1  drain_n   cascode   drain_a1 vss sg13_lv_nmos w=30u l=0.13u ng=10 $ pair size, wider costs load capacitance
 XKVA1  vdd       vss       drain_a1 vss sg13_lv_nmos w=30u l=0.13u ng=10 $ held off, loading only
