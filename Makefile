@@ -15,7 +15,7 @@ all: run
 # ---- main job ----------------------------------------------------------------
 # Conversion bench at tt, both band edges, and the IF spectrum plot.
 run:
-	signoff sim $(CONFIG) conv --corner tt
+	signoff sim $(CONFIG) conv --corner tt --samples 0
 	$(PYTHON) scripts/plot_conv.py build/signoff/docmixfe.sim.conv/spec/conv doc/plots/conv_spectrum.png
 
 # ---- tests -------------------------------------------------------------------
@@ -34,7 +34,7 @@ signoff:
 
 # ---- design work -------------------------------------------------------------
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # LO balun figures at every corner; no row uses them, so sign-off skips it.
 balun:

@@ -55,7 +55,20 @@ balun (`bench/lib/lo_balun.sp`: coupled inductors, Q 10, 1.5 dB and 2 degrees of
 loaded secondary). `bench/balun.sp` prints the imbalance, the LO peak at LOP and LON and the quad's
 average current at both band edges.
 
-BALUN_TABLE
+The balun bench figures below are schematic figures from `make balun` (`signoff sim` of
+`bench/balun.sp` at the four corners). The peak swing stays under the 0.35 V ceiling at every corner,
+so the LO level stays at -3 dBm.
+
+| Corner    | frf     | Amplitude imbalance | Phase imbalance | LO peak LOP / LON | Quad current |
+|-----------|---------|---------------------|-----------------|-------------------|--------------|
+| tt        | 2.0 GHz | 1.53 dB             | -1.99 deg       | 0.273 / 0.223 V   | 0.73 mA      |
+| tt        | 3.7 GHz | 1.50 dB             | -2.20 deg       | 0.325 / 0.260 V   | 0.95 mA      |
+| slow_hot  | 2.0 GHz | 1.54 dB             | -1.98 deg       | 0.279 / 0.229 V   | 0.60 mA      |
+| slow_hot  | 3.7 GHz | 1.52 dB             | -2.19 deg       | 0.337 / 0.272 V   | 0.81 mA      |
+| slow_cold | 2.0 GHz | 1.53 dB             | -2.00 deg       | 0.269 / 0.219 V   | 0.80 mA      |
+| slow_cold | 3.7 GHz | 1.50 dB             | -2.21 deg       | 0.318 / 0.253 V   | 1.04 mA      |
+| fast_cold | 2.0 GHz | 1.52 dB             | -2.01 deg       | 0.265 / 0.216 V   | 0.89 mA      |
+| fast_cold | 3.7 GHz | 1.49 dB             | -2.22 deg       | 0.311 / 0.246 V   | 1.13 mA      |
 
 ## 5 Running it
 
