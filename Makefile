@@ -28,7 +28,7 @@ signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
 	        || { echo "sign-off of $$config did not end in PASS or OPEN"; exit 1; }; \
 	done
 

@@ -46,7 +46,45 @@ The IP has the following ports.
 
 ## 3 Results
 
-RESULTS_TABLE
+The figures below come from one sign-off run, `signoff run signoff/docmixfe.toml` as called by
+`make test` in a clean clone (signoff 1.6c, circuits as of commit 5e0820e). Every figure is a
+schematic figure on transistors with estimated wire loads; nothing is extracted yet and no model
+exists yet. The first table gives the worst case of each row.
+
+| Row            | Specification        | Worst                 | Where                            | Status          |
+|----------------|----------------------|-----------------------|----------------------------------|-----------------|
+| cg_hi_typ      | at least 24 dB       | 29.95 dB              | tt, 2.0 GHz (33.76 dB at 3.7)    | met             |
+| cg_hi          | at least 21 dB       | 26.01 dB              | slow_cold, 2.0 GHz               | met             |
+| cg_hi_mc       | at least 21 dB       | 26.96 dB              | slow_hot, 2.0 GHz, 20 seeds      | met             |
+| gain_step      | 10 to 14 dB          | 10.49 to 11.89 dB     | slow_hot, 3.7 GHz (lowest)       | met             |
+| s11            | at most -9 dB        | -10.54 dB             | fast_cold                        | met             |
+| lo_rf_iso      | at least 50 dB       | 92.7 dB               | slow_hot, 3.7 GHz                | met             |
+| lo_rf_iso_mc   | at least 50 dB       | 91.6 dB               | slow_hot, 3.7 GHz, 20 seeds      | met             |
+| power          | at most 24 mW        | 11.07 mW              | tt, 3.7 GHz                      | met             |
+| cmfb_pm        | at least 45 deg      | 62.4 deg              | fast_cold, LO off                | met             |
+| startup_lna    | at most 2 us         | 0 us                  | settled by the end of the ramp   | met             |
+| startup_buffer | at most 2 us         | 0.26 us               | slow_hot                         | met             |
+| startup_cm     | at most 2 us         | 0 us                  | settled by the end of the ramp   | met             |
+| iip2_yield     | 95 % of draws        | not measured          | needs the model                  | pending         |
+| model_cg_hi, model_cg_lo | at most 1 dB | not measured         | needs the model                  | pending         |
+| nf_dsb (stretch) | at most 5 dB       | 10.18 dB (estimate)   | tt, held-phase .noise            | missed, stretch |
+| iip3_lo (stretch) | at least -10 dBm  | not measured          | needs the model                  | pending         |
+
+The same run gives these figures per corner (2.0 / 3.7 GHz where the row has a frequency).
+
+| Figure                 | tt            | slow_hot      | slow_cold     | fast_cold     |
+|------------------------|---------------|---------------|---------------|---------------|
+| cg_hi (dB)             | 29.95 / 33.76 | 27.08 / 28.00 | 26.01 / 30.68 | 29.02 / 36.46 |
+| gain_step (dB)         | 11.68 / 11.29 | 10.93 / 10.49 | 11.76 / 11.49 | 11.89 / 11.67 |
+| s11, worst (dB)        | -16.92        | -16.06        | -14.28        | -10.54        |
+| lo_rf_iso (dB)         | 105.6 / 94.4  | 101.8 / 92.7  | 108.0 / 96.7  | 109.5 / 96.0  |
+| cmfb_pm (deg)          | 70.9          | 78.2          | 71.4          | 62.4          |
+| startup_buffer (us)    | 0.151         | 0.257         | 0.128         | 0.083         |
+
+The planted fault (error-amplifier inputs swapped) reads 5 us, the whole run, on startup_cm at every
+corner, and the faults check catches it. The noise figure is an estimate from .noise with the LO
+held in each phase, because ngspice has no periodic noise analysis.
+
 
 ## 4 LO drive
 
@@ -94,7 +132,18 @@ Every bench is a plain ngspice deck in `bench/`, fed through a real source imped
 next stage. Transient figures come from coherent FFTs in `meas/` (Python). The table gives the CPU time
 of each bench run from the sign-off logs.
 
-CPU_TABLE
+| Bench     | Runs | Median (s) | Longest (s) | Total (CPU min) |
+|-----------|------|------------|-------------|-----------------|
+| conv      | 48   | 121        | 165         | 80.8            |
+| lo_leak   | 48   | 26         | 31          | 16.6            |
+| cmfb_loop | 4    | 19         | 21          | 1.3             |
+| noise     | 1    | 19         | 19          | 0.3             |
+| startup   | 4    | 1          | 1           | 0.1             |
+| s11       | 4    | 1          | 1           | 0.0             |
+
+Each time is the wall time of one single-threaded ngspice run with its post script, from the sign-off
+run above (`make times` prints it from `build/signoff/docmixfe/spec`). The spec check took 762 s on
+8 cores, and the faults check reused its clean results. The conv mismatch runs keep both ranges.
 
 ## 7 Open items
 
