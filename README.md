@@ -81,6 +81,11 @@ The same run gives these figures per corner (2.0 / 3.7 GHz where the row has a f
 | cmfb_pm (deg)          | 70.9          | 78.2          | 71.4          | 62.4          |
 | startup_buffer (us)    | 0.151         | 0.257         | 0.128         | 0.083         |
 
+The IF output spectrum of the conversion bench at tt (`make run`, schematic) shows the 20 MHz
+product 16 to 20 dB above the -40 dBm input's half EMF and the LO products well below it.
+
+![IF output spectrum at tt](doc/plots/conv_spectrum.png)
+
 The planted fault (error-amplifier inputs swapped) reads 5 us, the whole run, on startup_cm at every
 corner, and the faults check catches it. The noise figure is an estimate from .noise with the LO
 held in each phase, because ngspice has no periodic noise analysis.
