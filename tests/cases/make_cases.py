@@ -1,15 +1,13 @@
 # ==============================================================================
 # make_cases.py   writes the synthetic raw files of the tests
 # ==============================================================================
-# Run from the project root: python3 tests/cases/make_cases.py. The files it
-# writes into tests/cases/ are generated and committed with this script.
+# The tests call write_cases() into a temporary folder, because raw files are
+# waveforms and stay out of the repository. Run it by hand with a folder name
+# to look at the cases.
 
 import os
 
 import numpy as np
-
-HERE = os.path.dirname(os.path.abspath(__file__))
-
 
 def write_raw(path, names, columns, binary=True, title="synthetic case", plotname="Transient Analysis"):
     columns = [np.asarray(column) for column in columns]
@@ -50,23 +48,25 @@ def sine_record(points=2000, stop=100e-9):
     return time, wave
 
 
-def main():
+def write_cases(folder):
     time, wave = sine_record()
-    write_raw(os.path.join(HERE, "sine_binary.raw"), ["time", "v(out)"], [time, wave])
-    write_raw(os.path.join(HERE, "sine_ascii.raw"), ["time", "v(out)"], [time[:200], wave[:200]],
+    write_raw(os.path.join(folder, "sine_binary.raw"), ["time", "v(out)"], [time, wave])
+    write_raw(os.path.join(folder, "sine_ascii.raw"), ["time", "v(out)"], [time[:200], wave[:200]],
               binary=False)
     freq = np.array([1e6, 1e7, 1e8])
     response = 1 / (1 + 1j * freq / 1e7)
-    write_raw(os.path.join(HERE, "lowpass_ac.raw"), ["frequency", "v(out)"], [freq, response],
+    write_raw(os.path.join(folder, "lowpass_ac.raw"), ["frequency", "v(out)"], [freq, response],
               plotname="AC Analysis")
-    whole = os.path.join(HERE, "sine_binary.raw")
+    whole = os.path.join(folder, "sine_binary.raw")
     with open(whole, "rb") as handle:
         blob = handle.read()
-    with open(os.path.join(HERE, "truncated.raw"), "wb") as handle:
+    with open(os.path.join(folder, "truncated.raw"), "wb") as handle:
         handle.write(blob[: len(blob) - 4000])
-    with open(os.path.join(HERE, "header_only.raw"), "wb") as handle:
+    with open(os.path.join(folder, "header_only.raw"), "wb") as handle:
         handle.write(blob[: blob.index(b"Binary:") - 1])
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+
+    write_cases(sys.argv[1])
