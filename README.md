@@ -1,7 +1,7 @@
 # docmixfe
 
 docmixfe is a 2.0 to 3.7 GHz receive front end IP for IHP SG13G2. A single-ended 50 ohm RF input
-drives a self-biased inverter LNA with resistive feedback, an inductively peaked single-to-differential
+drives an inverter LNA with resistive feedback, an inductively peaked single-to-differential
 stage (S2D) with a 12 dB gain range, and a source-driven switched-gm double-balanced mixer. The LO
 reaches the quad's sources through an external 1:2 balun, so each transconductor is switched through
 its source. A PMOS load with resistive common-mode sensing and one error amplifier sets the mixer
@@ -23,7 +23,7 @@ The blocks are one file each in `circuit/`, and `circuit/docmixfe.sp` holds the 
 
 | Block   | File          | Contents                                                              |
 |---------|---------------|-----------------------------------------------------------------------|
-| lna     | `lna.sp`      | input DC block, inverter (L 0.2 um), rsil feedback with a Q 10 inductor |
+| lna     | `lna.sp`      | input inductor and DC block, inverter (L 0.2 um) with its PMOS current mirror-set, rsil feedback with a Q 10 inductor |
 | s2d     | `s2d.sp`      | coupling cap, replica gate bias, four pair units with steering cascodes, GAIN decode, quad-gate high-pass |
 | mixer   | `mixer.sp`    | quad M1..M4, PMOS load pair, common-mode Miller compensation          |
 | cmfb    | `cmfb.sp`     | 1 kohm rsil sense resistors, VCMREF divider, NMOS-input error amplifier |
