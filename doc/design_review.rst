@@ -27,8 +27,11 @@ marked pending in the sign-off pending list is not yet judged.
      - Rin of the self-biased LNA rises to about 73 ohm at slow_hot, so S11
        misses -9 dB at 3.7 GHz with 0.6 pF at the input.
      - high
-     - Input capacitance at most 0.45 pF with Miller, LNA sized at slow_hot at
-       a low-ro point, Re(Zin) at 3.7 GHz printed at every corner.
+     - The window did not hold with a self-biased inverter (S11 of -4.2 to
+       -4.9 dB at three corners), so both fixes of the plan were taken: a Q 10
+       inductor in series with Rf and a mirror-set inverter current (the PMOS
+       mirrors a vbn-fed replica 24 to 1). A 1.7 nH Q 10 inductor in series
+       at the input cancels most of the input capacitance.
      - s11 row at every corner; s11 prints rezin_3g7_ohm.
    * - DR2
      - The quad's second-order product is common mode; two mismatched buffer
