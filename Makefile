@@ -8,18 +8,22 @@ BENCH   ?= conv
 CORNER  ?= tt
 SIMDIR   = build/signoff/docmixfe.sim.$(BENCH)/spec/$(BENCH)
 
-.PHONY: all run test pytest signoff sim balun buffer-im2 times gmid clean
+.PHONY: all deps run test pytest signoff sim balun buffer-im2 times gmid clean
 
 all: run
 
+# ---- Python packages -----------------------------------------------------------
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # ---- main job ----------------------------------------------------------------
 # Conversion bench at tt, both band edges, and the IF spectrum plot.
-run:
+run: deps
 	signoff sim $(CONFIG) conv --corner tt --samples 0
 	$(PYTHON) scripts/plot_conv.py build/signoff/docmixfe.sim.conv/spec/conv doc/plots/conv_spectrum.png
 
 # ---- tests -------------------------------------------------------------------
-test: pytest signoff
+test: deps pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
