@@ -47,7 +47,7 @@ The IP has the following ports.
 ## 3 Results
 
 The figures below come from one sign-off run, `signoff run signoff/docmixfe.toml` as called by
-`make test` in a clean clone (signoff 1.6c, circuits as of commit 5e0820e). Every figure is a
+`make test` in a clean clone (signoff 1.6c, commit b7c47a5). Every figure is a
 schematic figure on transistors with estimated wire loads; nothing is extracted yet and no model
 exists yet. The first table gives the worst case of each row.
 
@@ -139,15 +139,15 @@ of each bench run from the sign-off logs.
 
 | Bench     | Runs | Median (s) | Longest (s) | Total (CPU min) |
 |-----------|------|------------|-------------|-----------------|
-| conv      | 48   | 121        | 165         | 80.8            |
-| lo_leak   | 48   | 26         | 31          | 16.6            |
-| cmfb_loop | 4    | 19         | 21          | 1.3             |
+| conv      | 48   | 125        | 137         | 78.6            |
+| lo_leak   | 48   | 26         | 31          | 16.5            |
+| cmfb_loop | 4    | 20         | 21          | 1.3             |
 | noise     | 1    | 19         | 19          | 0.3             |
 | startup   | 4    | 1          | 1           | 0.1             |
 | s11       | 4    | 1          | 1           | 0.0             |
 
 Each time is the wall time of one single-threaded ngspice run with its post script, from the sign-off
-run above (`make times` prints it from `build/signoff/docmixfe/spec`). The spec check took 762 s on
+run above (`make times` prints it from `build/signoff/docmixfe/spec`). The spec check took 744 s on
 8 cores, and the faults check reused its clean results. The conv mismatch runs keep both ranges.
 
 ## 7 Open items
