@@ -26,7 +26,7 @@ Rgain   gain_drive gain 1k
 * through 100 ohm. The bench resistors below select one path or the other.
 Vlo     lo_emf  0       dc 0 sin(0 {vlo} {flo})
 Rlo     lo_emf  lo_in   50
-Xbalun  lo_in bal_p bal_n tap                       lo_balun
+Xbalun  lo_in bal_p bal_n tap                       lo_balun flo={flo}
 Vtap    tap     0       0
 Rbal_p  bal_p   lop     1m
 Rbal_n  bal_n   lon     1m

@@ -32,7 +32,7 @@ Vrf     rf_emf  0       dc 0 sin(0 {vrf} {frf})
 Rrf     rf_emf  rfin    50
 Vlo     lo_emf  0       dc 0 sin(0 {vlo} {flo})
 Rlo     lo_emf  lo_in   50
-Xbalun  lo_in lop lon tap                           lo_balun
+Xbalun  lo_in lop lon tap                           lo_balun flo={flo}
 Vtap    tap     0       0
 Vgain   gain_drive 0    {gain_level*vdd}
 Rgain   gain_drive gain 1k

@@ -25,7 +25,7 @@ Iref    vdd     iref    50u
 Rrf     rfin    0       50
 Vlo     lo_emf  0       dc 0 sin(0 {vlo} {flo})
 Rlo     lo_emf  lo_in   50
-Xbalun  lo_in lop lon 0                             lo_balun
+Xbalun  lo_in lop lon 0                             lo_balun flo={flo}
 Vgain   gain_drive 0    {vdd}
 Rgain   gain_drive gain 1k
 

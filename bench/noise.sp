@@ -33,7 +33,7 @@ Rgain   gain_drive gain 1k noisy=0
 * The held-phase stand-ins for the LO drive are kept noiseless.
 Vlo     lo_emf  0       dc 0 sin(0 {vlo} {flo})
 Rlo     lo_emf  lo_in   50
-Xbalun  lo_in bal_p bal_n tap                       lo_balun
+Xbalun  lo_in bal_p bal_n tap                       lo_balun flo={flo}
 Vtap    tap     0       0
 Rbal_p  bal_p   lop     1m
 Rbal_n  bal_n   lon     1m

@@ -13,7 +13,8 @@ Iref    vdd     iref    50u
 Vrf     rf_emf  0       dc 0 ac 1
 Rrf     rf_emf  rfin    50
 Rlo     lo_in   0       50
-Xbalun  lo_in lop lon 0                             lo_balun
+* LO off, so the windings take their Q 10 loss at the band centre
+Xbalun  lo_in lop lon 0                             lo_balun flo=2.85e9
 Vgain   gain_drive 0    {vdd}
 Rgain   gain_drive gain 1k
 

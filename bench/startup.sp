@@ -17,7 +17,8 @@ Vsupply vdd     0       pwl(0 0 {tramp} {vdd})
 Iref    vdd     iref    pwl(0 0 {tramp} 50u)
 Rrf     rfin    0       50
 Rlo     lo_in   0       50
-Xbalun  lo_in lop lon 0                             lo_balun
+* LO off, so the windings take their Q 10 loss at the band centre
+Xbalun  lo_in lop lon 0                             lo_balun flo=2.85e9
 Rgain   vdd     gain    1k
 
 * ---- device under test and IF load ------------------------------------------

@@ -6,8 +6,8 @@
 * ---- sense ---------------------------------------------------------------------
 * The sense resistors are also the differential load of the mixer, so they
 * set its conversion gain.
-XR1  ifp   sense   vss  rsil w=0.5u l=36u b=1             ; 1.0 kohm
-XR2  ifn   sense   vss  rsil w=0.5u l=36u b=1             ; 1.0 kohm
+XRS1 ifp   sense   vss  rsil w=0.5u l=36u b=1             ; 1.0 kohm
+XRS2 ifn   sense   vss  rsil w=0.5u l=36u b=1             ; 1.0 kohm
 
 * ---- reference -----------------------------------------------------------------
 XR3  vdd     vcmref  vss  rsil w=0.5u l=85.7u b=9         ; 11.6 kohm, 52 uA at 1.2 V
@@ -20,5 +20,21 @@ XMCMREF  vcmfb   vcmref  tail  vss  sg13_lv_nmos w=20u l=0.5u ng=4   ; as XMSENS
 XMLOADD  mirror  mirror  vdd   vdd  sg13_lv_pmos w=10u l=0.5u ng=2   ; gm/ID 7.5 at 50 uA, L 0.5 um (gmid pmos tt)
 XMLOADO  vcmfb   mirror  vdd   vdd  sg13_lv_pmos w=10u l=0.5u ng=2   ; as XMLOADD
 XMTAIL   tail    vbn     vss   vss  sg13_lv_nmos w=8u l=1u ng=2      ; two reference units, 100 uA
+
+* ---- common-mode compensation --------------------------------------------------
+* Miller capacitors around the load for common mode only. vcmfb is a virtual
+* ground for the IF, so each capacitor loads its output like 1.2 pF to vss,
+* and the differential pole stays above 240 MHz. The rsil zero resistors keep
+* the right-half-plane zero away at the LO-off load current.
+XC1  vcmfb  zp   cap_cmim w=28u l=28u                     ; 1.18 pF
+XR1  zp     ifp  vss  rsil w=0.5u l=54u b=3               ; 3.0 kohm
+XC2  vcmfb  zn   cap_cmim w=28u l=28u                     ; 1.18 pF
+XR2  zn     ifn  vss  rsil w=0.5u l=54u b=3               ; 3.0 kohm
+
+* ---- estimated wire loads ------------------------------------------------------
+Cwzp   zp     vss  0.18p                                  ; MIM bottom plate, 15 %
+Cwzn   zn     vss  0.18p                                  ; MIM bottom plate, 15 %
+Cwifp  ifp    vss  15f                                    ; IF routing from the core
+Cwifn  ifn    vss  15f                                    ; IF routing from the core
 
 .ends cmfb

@@ -2,6 +2,8 @@
 * mixer.sp    source-driven switched-gm quad with PMOS load
 *==============================================================================
 .subckt mixer gp gn lop lon ifp ifn vcmfb vdd vss
+* Exactly the drawn core: the quad and the load pair. Its wiring comes from
+* the extraction, and the routing outside the core is estimated in cmfb.sp.
 
 * ---- quad ----------------------------------------------------------------------
 * VGQ comes from a replica at 12.5 uA a device, and DIBL at the 0.6 V drains
@@ -15,23 +17,5 @@ XM4  ifn  gp  lon  vss  sg13_lv_nmos w=16u l=0.2u ng=4   ; as XM1
 * ---- load ----------------------------------------------------------------------
 XM5  ifp  vcmfb  vdd  vdd  sg13_lv_pmos w=60u l=0.3u ng=12   ; gm/ID 7.5 at 0.48 mA, 21 at 30 uA LO off, L 0.3 um (gmid pmos tt)
 XM6  ifn  vcmfb  vdd  vdd  sg13_lv_pmos w=60u l=0.3u ng=12   ; as XM5
-
-* ---- common-mode compensation --------------------------------------------------
-* Miller capacitors around the load for common mode only. vcmfb is a virtual
-* ground for the IF, so each capacitor loads its output like 1.2 pF to vss,
-* and the differential pole stays above 240 MHz. The rsil zero resistors keep
-* the right-half-plane zero away at the LO-off load current.
-XC1  vcmfb  zp   cap_cmim w=28u l=28u                     ; 1.18 pF
-XR1  zp     ifp  vss  rsil w=0.5u l=54u b=3               ; 3.0 kohm
-XC2  vcmfb  zn   cap_cmim w=28u l=28u                     ; 1.18 pF
-XR2  zn     ifn  vss  rsil w=0.5u l=54u b=3               ; 3.0 kohm
-
-* ---- estimated wire loads ------------------------------------------------------
-Cwzp   zp     vss  0.18p                                  ; MIM bottom plate, 15 %
-Cwzn   zn     vss  0.18p                                  ; MIM bottom plate, 15 %
-Cwifp  ifp    vss  15f                                    ; IF routing
-Cwifn  ifn    vss  15f                                    ; IF routing
-Cwlop  lop    vss  15f                                    ; LO routing
-Cwlon  lon    vss  15f                                    ; LO routing
 
 .ends mixer
