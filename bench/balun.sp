@@ -4,6 +4,7 @@ docmixfe LO balun testbench
 *==============================================================================
 .include ../circuit/mixer.sp
 .include ../circuit/cmfb.sp
+.include ../circuit/cm_comp.sp
 .include ../circuit/bias.sp
 .include ../circuit/buffer.sp
 .include lib/lo_balun.sp
@@ -31,6 +32,7 @@ Vflo  nflo  0   {flo}
 * ---- mixer and CMFB ------------------------------------------------------------
 Xmix  gp gn lop lon ifp ifn vcmfb vdd 0 mixer
 Xcm   ifp ifn vcmfb vbn vdd 0 cmfb
+Xcomp vcmfb ifp ifn 0 cm_comp
 
 * ---- buffer and IF load --------------------------------------------------------
 Xbuf  ifp ifn outp outn vdd 0 buffer

@@ -21,19 +21,7 @@ XMLOADD  mirror  mirror  vdd   vdd  sg13_lv_pmos w=10u l=0.5u ng=2   ; gm/ID 7.5
 XMLOADO  vcmfb   mirror  vdd   vdd  sg13_lv_pmos w=10u l=0.5u ng=2   ; as XMLOADD
 XMTAIL   tail    vbn     vss   vss  sg13_lv_nmos w=8u l=1u ng=2      ; two reference units, 100 uA
 
-* ---- common-mode compensation --------------------------------------------------
-* Miller capacitors around the load for common mode only. vcmfb is a virtual
-* ground for the IF, so each capacitor loads its output like 1.2 pF to vss,
-* and the differential pole stays above 240 MHz. The rsil zero resistors keep
-* the right-half-plane zero away at the LO-off load current.
-XC1  vcmfb  zp   cap_cmim w=28u l=28u                     ; 1.18 pF
-XR1  zp     ifp  vss  rsil w=0.5u l=54u b=3               ; 3.0 kohm
-XC2  vcmfb  zn   cap_cmim w=28u l=28u                     ; 1.18 pF
-XR2  zn     ifn  vss  rsil w=0.5u l=54u b=3               ; 3.0 kohm
-
 * ---- estimated wire loads ------------------------------------------------------
-Cwzp   zp     vss  0.18p                                  ; MIM bottom plate, 15 %
-Cwzn   zn     vss  0.18p                                  ; MIM bottom plate, 15 %
 Cwifp  ifp    vss  15f                                    ; IF routing from the core
 Cwifn  ifn    vss  15f                                    ; IF routing from the core
 

@@ -15,6 +15,7 @@ Xpeakn  vdd pkn                                     ind_q10 lval=4n
 * ---- mixer core and common mode ---------------------------------------------
 Xmixer  gp gn lop lon mixp mixn vcmfb vdd vss       mixer
 Xcmfb   mixp mixn vcmfb vbn vdd vss                 cmfb
+Xcomp   vcmfb mixp mixn vss                         cm_comp
 
 * ---- IF buffer --------------------------------------------------------------
 Xbuffer mixp mixn ifp ifn vdd vss                   buffer

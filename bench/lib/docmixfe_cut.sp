@@ -13,6 +13,7 @@ Xpeakp  vdd pkp                                     ind_q10 lval=4n
 Xpeakn  vdd pkn                                     ind_q10 lval=4n
 Xmixer  gp gn lop lon mixp mixn vcmfb vdd vss       mixer
 Xcmfb   mixp mixn ea_out vbn vdd vss                cmfb
+Xcomp   vcmfb mixp mixn vss                         cm_comp
 Xbuffer mixp mixn ifp ifn vdd vss                   buffer
 
 .ends docmixfe_cut
