@@ -17,6 +17,7 @@ docmixfe conversion gain testbench
 .param vlo     = {2*sqrt(100*1e-3*pwr(10, plo_dbm/10))}
 .param tstop   = 300n
 .param gain_level = 1
+.param draw_low_range = 0
 .param tmax    = {1/(20*frf)}
 .csparam frf_c   = {frf}
 .csparam flo_c   = {flo}
@@ -24,6 +25,7 @@ docmixfe conversion gain testbench
 .csparam vdd_c   = {vdd}
 .csparam tstop_c = {tstop}
 .csparam tmax_c  = {tmax}
+.csparam draw_low_c = {draw_low_range}
 
 * ---- sources ----------------------------------------------------------------
 Vsupply vdd     0       {vdd}
@@ -48,7 +50,14 @@ echo "frf = $&frf_c" > conv.par
 echo "flo = $&flo_c" >> conv.par
 echo "vrf_emf = $&vrf_c" >> conv.par
 echo "vdd = $&vdd_c" >> conv.par
-echo "low_range = 1" >> conv.par
+
+* Mismatch draws (every seed but the nominal 1) skip the low range, because
+* the gain step is no mismatch row; --at draw_low_range=1 keeps it.
+set run_low = "$&draw_low_c"
+if $rndseed = 1
+  set run_low = 1
+end
+echo "low_range = $run_low" >> conv.par
 
 * high range
 save v(ifp) v(ifn) v(lop) v(lon) v(xdut.lna_out) v(xdut.gp) v(xdut.gn) v(xdut.mixp) v(xdut.mixn) i(vsupply) i(vtap)
@@ -56,6 +65,7 @@ tran 1p $&tstop_c 0 $&tmax_c
 write conv_hi.raw
 
 * low range
+if $run_low > 0.5
 * A fresh circuit gives the operating point a clean start. After alter alone
 * it started from the last transient point and fell back to a transient op.
 alterparam gain_level = 0
@@ -63,5 +73,6 @@ reset
 save v(ifp) v(ifn) v(lop) v(lon) v(xdut.lna_out) v(xdut.gp) v(xdut.gn) v(xdut.mixp) v(xdut.mixn) i(vsupply) i(vtap)
 tran 1p $&tstop_c 0 $&tmax_c
 write conv_lo.raw
+end
 .endc
 .end
