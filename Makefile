@@ -8,7 +8,7 @@ BENCH   ?= conv
 CORNER  ?= tt
 SIMDIR   = build/signoff/docmixfe.sim.$(BENCH)/spec/$(BENCH)
 
-.PHONY: all deps run test pytest signoff sim balun buffer-im2 times gmid clean
+.PHONY: all deps run test pytest layout layout-plot signoff sim balun ind-q buffer-im2 times gmid clean
 
 all: run
 
@@ -18,12 +18,12 @@ deps:
 
 # ---- main job ----------------------------------------------------------------
 # Conversion bench at tt, both band edges, and the IF spectrum plot.
-run: deps
+run: deps layout
 	signoff sim $(CONFIG) conv --corner tt --samples 0
 	$(PYTHON) scripts/plot_conv.py build/signoff/docmixfe.sim.conv/spec/conv doc/plots/conv_spectrum.png
 
 # ---- tests -------------------------------------------------------------------
-test: deps pytest signoff
+test: deps pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -36,13 +36,25 @@ signoff:
 	        || { echo "sign-off of $$config did not end in PASS or OPEN"; exit 1; }; \
 	done
 
+# ---- drawn mixer core --------------------------------------------------------
+# signoff builds nothing, so the GDS is written before every sign-off run.
+layout:
+	$(PYTHON) layout/mixer_core.py build/layout/mixer.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/layout/mixer.gds doc/plots/mixer_core_layout.png
+
 # ---- design work -------------------------------------------------------------
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # LO balun figures at every corner; no row uses them, so sign-off skips it.
-balun:
+balun: layout
 	signoff sim $(CONFIG) balun --samples 0
+
+# Q of the peaking inductor model over the band.
+ind-q:
+	signoff sim $(CONFIG) ind_q --corner tt --samples 0
 
 # Buffer's own differential IM2 at slow_cold, ten fixed mismatch seeds.
 buffer-im2:

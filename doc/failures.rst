@@ -61,3 +61,17 @@ signal and the common-mode bias loop has no midpoint pole. With 20 kohm and
 140 kohm in the split, the corner is 0.17 to 0.74 MHz over the corners, an
 80 mV common-mode kick recovers without overshoot, and startup_buffer reads
 0.08 to 0.26 us.
+
+4 Loop cut after the compensation moved
+=======================================
+
+The common-mode compensation (two 1.18 pF cap_cmim with 3.0 kohm zero
+resistors) left the mixer cell so that the cell holds exactly the drawn quad
+and load. Placed first inside the CMFB cell, it sat on the error-amplifier
+side of the loop cut in bench/lib/docmixfe_cut.sp. The closed loop was the
+same circuit, but the return ratio at that cut read 38.1 degrees in both held
+phases at fast_cold, and 408.6 degrees with the LO off, a phase that had
+wrapped and still passed. The compensation is now a cell of its own
+(cm_comp) on the load-gate side of the cut, which gives back the loop of the
+landed design: 62.35 degrees at fast_cold with the LO off
+(`signoff sim signoff/docmixfe.toml cmfb_loop --corner fast_cold`, schematic).
