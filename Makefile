@@ -8,7 +8,8 @@ BENCH   ?= conv
 CORNER  ?= tt
 SIMDIR   = build/signoff/docmixfe.sim.$(BENCH)/spec/$(BENCH)
 
-.PHONY: all deps run test pytest layout layout-plot signoff sim balun ind-q buffer-im2 times gmid clean
+.PHONY: all deps run test pytest layout layout-plot signoff sim balun ind-q buffer-im2 crossings \
+        iip2 iip2-draws iip2-contributors times gmid clean
 
 all: run
 
@@ -59,6 +60,32 @@ ind-q:
 # Buffer's own differential IM2 at slow_cold, ten fixed mismatch seeds.
 buffer-im2:
 	signoff sim $(CONFIG) buffer_im2 --corner slow_cold --samples 10
+
+# ---- records outside CI ------------------------------------------------------
+# Shortest bench of each block at the four corner crossings.
+CROSSINGS := crossings/crossings.toml
+
+crossings: deps layout
+	signoff sim $(CROSSINGS) s11 startup cmfb_loop --samples 0 -j 4 --out build/crossings/quick
+	signoff sim $(CROSSINGS) conv --at frf=2.0e9,3.7e9 --samples 0 -j 4 --out build/crossings/conv
+
+# Two-tone bench at every corner and both band edges, no mismatch.
+iip2: deps layout
+	signoff sim $(CONFIG) twotone --samples 0 -j 2 --at frf=2.0e9,3.7e9 --out build/iip2/nominal
+
+# 20 fixed-seed draws at the worst corner, both band edges. A draw whose post
+# script fails has no figure in values.csv; its log says why.
+IIP2_CORNER ?= slow_cold
+iip2-draws: deps layout
+	signoff sim $(CONFIG) twotone --corner $(IIP2_CORNER) --samples 20 --seed 1 -j 8 --at frf=2.0e9,3.7e9 --out build/iip2/draws
+
+# Contributors: ideal LO balun, single-tone numerical floor, common-mode current
+# injected at the mixer output (three draws), buffer alone (ten draws).
+iip2-contributors: deps layout
+	signoff sim $(CONFIG) twotone --corner slow_cold --samples 0 --at frf=2.0e9 --at lo_imbal=1 --at lo_skew=1 --out build/iip2/ideal_lo
+	signoff sim $(CONFIG) twotone --corner tt --samples 0 --at frf=2.0e9 --at tones=1 --out build/iip2/floor
+	signoff sim $(CONFIG) twotone --corner slow_hot --samples 3 --seed 1 --at frf=2.0e9 --at tones=0 --at levels=1 --at icm=2e-6 --out build/iip2/common_mode
+	signoff sim $(CONFIG) buffer_im2 --corner slow_hot --samples 10 --out build/iip2/buffer
 
 # Run time of every bench run of the last sign-off.
 times:

@@ -6,9 +6,9 @@ docmixfe buffer second-order testbench
 .include lib/if_load.sp
 
 * ---- tone plan --------------------------------------------------------------
-* 89 mV differential peak a tone is the mixer output for -30 dBm a tone at
-* RFIN with 19 dB of gain ahead of the buffer (slow_cold).
-.param atone   = 89m
+* 135 mV differential peak a tone is the mixer output for -30 dBm a tone at
+* RFIN with 22.6 dB of gain ahead of the buffer (twotone, slow_cold, 2.0 GHz).
+.param atone   = 135m
 .param vcm     = {vdd/2}
 .param tstop   = 2.6u
 .csparam atone_c = {atone}

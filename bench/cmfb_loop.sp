@@ -45,28 +45,39 @@ Xload   ifp ifn 0                                   if_load
 .control
 set num_threads=1
 
-* LO-averaged quad current and LO peak
-save i(vtap) v(lop) v(lon)
+* LO-averaged quad current, its share in each side, and each side's LO peak
+save i(vtap) v(lop) v(lon) @rbal_p[i] @rbal_n[i]
 tran 1p 100n 0 $&tmax_c
 meas tran quad_avg avg i(vtap) from=50n to=100n
-meas tran lo_peak max v(lop) from=50n to=100n
-set quad_target = "$&quad_avg"
-set off_level = "$&lo_peak"
+meas tran side_p avg @rbal_p[i] from=50n to=100n
+meas tran side_n avg @rbal_n[i] from=50n to=100n
+meas tran peak_p max v(lop) from=50n to=100n
+meas tran peak_n max v(lon) from=50n to=100n
+let target_p = 2*quad_avg*side_p/(side_p + side_n)
+let target_n = 2*quad_avg*side_n/(side_p + side_n)
+set target_p = "$&target_p"
+set target_n = "$&target_n"
+set off_p = "$&peak_p"
+set off_n = "$&peak_n"
 echo "quad_avg_a = $&quad_avg" > cmfb_loop.par
-echo "lo_peak_v = $&lo_peak" >> cmfb_loop.par
+echo "lo_peak_p_v = $&peak_p" >> cmfb_loop.par
+echo "lo_peak_n_v = $&peak_n" >> cmfb_loop.par
+echo "side_p_a = $&side_p" >> cmfb_loop.par
+echo "side_n_a = $&side_n" >> cmfb_loop.par
 
 alter rbal_p = 1e12
 alter rbal_n = 1e12
 alter rhold_p = 100
 alter rhold_n = 100
 
-* held level of the conducting side
-alter vhold_n dc = $off_level
+* ---- on-levels ----------------------------------------------------------------
+* Each phase holds the idle side at its own LO peak and sweeps the conducting
+* side to twice that side's LO-averaged current, so the balun's imbalance sets
+* the two phases apart. The sweep grid is used again for the crossing.
 save all
-* the sweep grid below is used again for the crossing
+alter vhold_n dc = $off_n
 dc vhold_p -0.4 0.4 0.002
-let quad = i(vhold_p) + i(vhold_n)
-let above = quad - $quad_target
+let above = i(vhold_p) + i(vhold_n) - $target_p
 let onset = 0
 let index = 0
 while index < length(above) - 1
@@ -77,8 +88,24 @@ while index < length(above) - 1
   end
   let index = index + 1
 end
-set on_level = "$&onset"
-echo "on_level_v = $&onset" >> cmfb_loop.par
+set on_p = "$&onset"
+echo "on_level_p_v = $&onset" >> cmfb_loop.par
+
+alter vhold_p dc = $off_p
+dc vhold_n -0.4 0.4 0.002
+let above = i(vhold_p) + i(vhold_n) - $target_n
+let onset = 0
+let index = 0
+while index < length(above) - 1
+  if above[index] >= 0
+    if above[index + 1] < 0
+      let onset = -0.4 + 0.002*(index + above[index]/(above[index] - above[index + 1]))
+    end
+  end
+  let index = index + 1
+end
+set on_n = "$&onset"
+echo "on_level_n_v = $&onset" >> cmfb_loop.par
 
 * three loop states: LO off, phase P, phase N
 * ngspice's if compares numbers only, so the states are numbered.
@@ -90,13 +117,13 @@ foreach index 0 1 2
   end
   if $index = 1
     set state = phase_p
-    alter vhold_p dc = $on_level
-    alter vhold_n dc = $off_level
+    alter vhold_p dc = $on_p
+    alter vhold_n dc = $off_n
   end
   if $index = 2
     set state = phase_n
-    alter vhold_p dc = $off_level
-    alter vhold_n dc = $on_level
+    alter vhold_p dc = $off_p
+    alter vhold_n dc = $on_n
   end
 
   alter vprobe ac = 1

@@ -30,7 +30,11 @@ Xload   ifp ifn 0                                   if_load
 set num_threads=1
 echo "tramp = $&tramp_c" > startup.par
 echo "tstop = $&tstop_c" >> startup.par
-save v(vdd) v(ifp) v(ifn) v(xdut.xlna.gate) v(xdut.lna_out) v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.mixp) v(xdut.mixn) v(xdut.xcmfb.vcmref) v(xdut.vbn) v(xdut.vgq) v(xdut.gp) v(xdut.gn) v(xdut.xs2d.tail1) v(xdut.xs2d.tail2) v(xdut.xs2d.tail3) v(xdut.xs2d.tail4) i(vsupply)
+save v(vdd) v(ifp) v(ifn) v(xdut.xlna.gate) v(xdut.lna_out) v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.mixp) v(xdut.mixn) v(xdut.xcmfb.vcmref) v(xdut.vbn) v(xdut.vgq) v(xdut.gp) v(xdut.gn) i(vsupply)
+save v(xdut.xs2d.vbg) v(xdut.xs2d.cascode) v(xdut.xs2d.drain_p) v(xdut.xs2d.drain_n)
+save v(xdut.xs2d.tail1) v(xdut.xs2d.tail2) v(xdut.xs2d.tail3) v(xdut.xs2d.tail4)
+save v(xdut.xs2d.drain_a1) v(xdut.xs2d.drain_a2) v(xdut.xs2d.drain_a3) v(xdut.xs2d.drain_a4)
+save v(xdut.xs2d.drain_b1) v(xdut.xs2d.drain_b2) v(xdut.xs2d.drain_b3) v(xdut.xs2d.drain_b4)
 tran 1n $&tstop_c 0 5n uic
 write startup.raw
 .endc

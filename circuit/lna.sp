@@ -12,8 +12,8 @@ CwIN   pad       vss       304f                                  $ MIM bottom pl
 CwG    gate      vss       10f                                   $ gate wiring
 
 * ---- feedback -----------------------------------------------------------------
-XRF    out       feedback  vss rsil w=1u l=20.5u b=0             $ 149 ohm (tt)
-XLF    feedback  gate      ind_q10 lval=4.7n                     $ Q 10 at 2.85 GHz
+XRF    out       feedback  vss rsil w=1u l=32u b=0               $ 230 ohm (tt), lifts 2.0 GHz gain and the bcs match
+XLF    feedback  gate      ind_q10 lval=3.3n                     $ less lift at 3.7 GHz, flatter over the band
 
 * ---- inverter -----------------------------------------------------------------
 XMN    out       gate      vss vss sg13_lv_nmos w=140u l=0.2u ng=70 $ gm/ID 10 at 18 uA/um, L 0.2 um (gmid nmos tt)

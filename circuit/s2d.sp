@@ -1,7 +1,7 @@
 *==============================================================================
 * s2d.sp    single-to-differential stage with steered gain
 *==============================================================================
-.subckt s2d in outp outn pkp pkn gain vbn vgq vdd vss
+.subckt s2d in outp outn pkp pkn gain vgq vdd vss
 
 * ---- input coupling -----------------------------------------------------------
 XCIN   in        gate_in   cap_cmim w=26u l=26u                 $ 1.0 pF, 1.3 dB divider into the four A gates
@@ -10,19 +10,49 @@ XRGA   bias_gate gate_in   vss rsil w=0.5u l=220u b=0           $ 3.0 kohm, corn
 XRGB   bias_gate gate_ref  vss rsil w=0.5u l=220u b=0           $ same as XRGA so both gates sit at one bias
 XCREF  gate_ref  vss       cap_cmim w=36u l=36u                 $ 1.9 pF, AC ground of the B gates
 
+* ---- constant-gm reference ---------------------------------------------------
+* The loop sets the gm of XMGM1, one pair finger, to track 1/XRGM. XMGU turns
+* that current into vbg for every tail, so the pair gm follows the sheet
+* resistance of the loads and gm times R holds over the rsil corners.
+XMGM1  gm_gate   gm_gate   vss       vss sg13_lv_nmos w=12u l=0.13u ng=4  $ 4 pair fingers, 250 uA at tt, gm/ID 10.3 at 21 uA/um (gmid nmos tt)
+XMGM2  gm_drain  gm_gate   gm_source vss sg13_lv_nmos w=48u l=0.13u ng=16 $ K = 4
+XRGM   gm_source vss       vss rsil w=2u l=110u b=0             $ 0.4 kohm, sets gm of XMGM1
+XMGP1  gm_drain  gm_drain  vdd vdd sg13_lv_pmos w=128u l=1u ng=32 $ 1 to 1 mirror, low density for a small VSG at 1.08 V
+XMGP2  gm_gate   gm_drain  vdd vdd sg13_lv_pmos w=128u l=1u ng=32
+XMGP3  vbg       gm_drain  vdd vdd sg13_lv_pmos w=32u l=1u ng=8  $ a quarter into the tail unit
+XMGU   vbg       vbg       vss vss sg13_lv_nmos w=4u l=1u ng=1  $ tail unit, 34 uA at tt, gm/ID 8.2 (gmid nmos L 1 um tt)
+XCGM   vbg       vss       cap_cmim w=36u l=36u                 $ 1.9 pF bypass
+
+* ---- overdrive trim -----------------------------------------------------------
+* The self-biased buffer gains most where VDD stands far above VTN + VTP. The
+* two stacked diodes draw a current that rises steeply with that overdrive,
+* and XMTRN takes four copies of it out of the tail unit: 48 % at tt, 18 % at
+* ss, 1.08 V, -40 C with bcs passives and 76 % at ff, 1.32 V, -40 C with wcs.
+* The pair so gives up gain where the buffer has it in excess.
+XMTRP  trim      trim      vdd vdd sg13_lv_pmos w=2u l=2u ng=1  $ PMOS threshold replica
+XMTRD  trim      trim      vss vss sg13_lv_nmos w=2u l=2u ng=1  $ NMOS threshold replica
+XMTRN  vbg       trim      vss vss sg13_lv_nmos w=8u l=2u ng=4  $ 4 copies out of the tail unit
+
+* ---- start-up -----------------------------------------------------------------
+* With no current in the loop, XMSUP holds kick high and XMSUK pulls the PMOS
+* gates down. Once vbg runs, XMSUN pulls kick low and XMSUK is off.
+XMSUP  kick      vss       vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 $ weak pull-up, far below one unit
+XMSUN  kick      vbg       vss vss sg13_lv_nmos w=4u l=1u ng=1  $ 1 unit, outruns XMSUP
+XMSUK  gm_drain  kick      vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+
 * ---- replica gate bias --------------------------------------------------------
 * The replica tail gets 80 % of its mirror current, so it settles in the knee.
-* XRREP adds about 0.1 V on top, which sets the main tails near 0.24 V at tt.
-XMREFN pmos_gate vbn       vss vss sg13_lv_nmos w=8u l=1u ng=2  $ 2 reference copies, 100 uA
-XMREFP pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5 $ gm/ID 8.3 at 2 uA/um, L 1 um (gmid pmos tt), 20 uA a finger
-XMFEED bias_gate pmos_gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ 4 of 5 fingers, 80 uA into the replica
-XMREP  bias_gate bias_gate rep_source vss sg13_lv_nmos w=6u l=0.13u ng=2 $ pair finger density, gm/ID 12 at 13 uA/um (gmid nmos tt)
-XRREP  rep_source rep_tail vss rsil w=0.5u l=100u b=0           $ 1.4 kohm, tail margin above the knee
-XMRTAIL rep_tail vbn       vss vss sg13_lv_nmos w=8u l=1u ng=2  $ 2 copies, 100 uA capacity
+* XRREP adds about 0.12 V on top, which sets the main tails near 0.25 V at tt.
+XMREFN pmos_gate vbg       vss vss sg13_lv_nmos w=8u l=1u ng=2  $ 2 units, 67 uA at tt
+XMREFP pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5 $ gm/ID 8.3 at 2 uA/um, L 1 um (gmid pmos tt), 13 uA a finger
+XMFEED bias_gate pmos_gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ 4 of 5 fingers, 54 uA into the replica
+XMREP  bias_gate bias_gate rep_source vss sg13_lv_nmos w=6u l=0.13u ng=2 $ pair finger density, gm/ID 13 at 9 uA/um (gmid nmos tt)
+XRREP  rep_source rep_tail vss rsil w=0.5u l=150u b=0           $ 2.1 kohm, tail margin above the knee
+XMRTAIL rep_tail vbg       vss vss sg13_lv_nmos w=8u l=1u ng=2  $ 2 units
 
 * ---- cascode rail -------------------------------------------------------------
-XRCAS  vdd       cascode   vss rsil w=1u l=29u b=0              $ 210 ohm, 12 mV drop, filters VDD
-XMCAS  cascode   vbn       vss vss sg13_lv_nmos w=4u l=1u ng=1  $ 1 copy, 50 uA
+XRCAS  vdd       cascode   vss rsil w=1u l=29u b=0              $ 210 ohm, filters VDD
+XMCAS  cascode   vbg       vss vss sg13_lv_nmos w=4u l=1u ng=1  $ 1 unit
 XCCAS  cascode   vss       cap_cmim w=36u l=36u                 $ 1.9 pF bypass
 
 * ---- gain decode --------------------------------------------------------------
@@ -43,43 +73,52 @@ XCSV   select_vdd  vss      cap_cmim w=26u l=26u
 * ---- pair units ---------------------------------------------------------------
 * Units 2 to 4 repeat unit 1. Unit 1 always feeds the load, and its VDD
 * cascodes are kept, held off, so every unit loads its pair drains alike.
-XMT1   tail1     vbn       vss     vss sg13_lv_nmos w=80u l=1u ng=20     $ 20 copies of vbn, 0.90 mA at Vds 0.24 V, gm/ID 7.3 (gmid nmos L 1 um tt)
-XMA1   drain_a1  gate_in   tail1   vss sg13_lv_nmos w=30u l=0.13u ng=10  $ gm/ID 11.8 at 15 uA/um, L 0.13 um (gmid nmos tt), 0.45 mA
+XMT1   tail1     vbg       vss     vss sg13_lv_nmos w=80u l=1u ng=20     $ 20 units, 0.67 mA at tt
+XMA1   drain_a1  gate_in   tail1   vss sg13_lv_nmos w=30u l=0.13u ng=10  $ gm/ID 12.8 at 10 uA/um, L 0.13 um (gmid nmos tt), 0.31 mA
 XMB1   drain_b1  gate_ref  tail1   vss sg13_lv_nmos w=30u l=0.13u ng=10  $ matches XMA1
-XKLA1  drain_n   cascode   drain_a1 vss sg13_lv_nmos w=30u l=0.13u ng=10 $ pair size, wider costs load capacitance
-XKVA1  vdd       vss       drain_a1 vss sg13_lv_nmos w=30u l=0.13u ng=10 $ held off, loading only
-XKLB1  drain_p   cascode   drain_b1 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKVB1  vdd       vss       drain_b1 vss sg13_lv_nmos w=30u l=0.13u ng=10
+XKLA1  drain_n   cascode   drain_a1 vss sg13_lv_nmos w=40u l=0.13u ng=10 $ low VGS, so the pair keeps its Vds at ss, -40 C
+XKVA1  vdd       vss       drain_a1 vss sg13_lv_nmos w=40u l=0.13u ng=10 $ held off, loading only
+XKLB1  drain_p   cascode   drain_b1 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKVB1  vdd       vss       drain_b1 vss sg13_lv_nmos w=40u l=0.13u ng=10
 
-XMT2   tail2     vbn       vss     vss sg13_lv_nmos w=80u l=1u ng=20
+XMT2   tail2     vbg       vss     vss sg13_lv_nmos w=80u l=1u ng=20
 XMA2   drain_a2  gate_in   tail2   vss sg13_lv_nmos w=30u l=0.13u ng=10
 XMB2   drain_b2  gate_ref  tail2   vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKLA2  drain_n   select_load drain_a2 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKVA2  vdd       select_vdd  drain_a2 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKLB2  drain_p   select_load drain_b2 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKVB2  vdd       select_vdd  drain_b2 vss sg13_lv_nmos w=30u l=0.13u ng=10
+XKLA2  drain_n   select_load drain_a2 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKVA2  vdd       select_vdd  drain_a2 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKLB2  drain_p   select_load drain_b2 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKVB2  vdd       select_vdd  drain_b2 vss sg13_lv_nmos w=40u l=0.13u ng=10
 
-XMT3   tail3     vbn       vss     vss sg13_lv_nmos w=80u l=1u ng=20
+XMT3   tail3     vbg       vss     vss sg13_lv_nmos w=80u l=1u ng=20
 XMA3   drain_a3  gate_in   tail3   vss sg13_lv_nmos w=30u l=0.13u ng=10
 XMB3   drain_b3  gate_ref  tail3   vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKLA3  drain_n   select_load drain_a3 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKVA3  vdd       select_vdd  drain_a3 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKLB3  drain_p   select_load drain_b3 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKVB3  vdd       select_vdd  drain_b3 vss sg13_lv_nmos w=30u l=0.13u ng=10
+XKLA3  drain_n   select_load drain_a3 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKVA3  vdd       select_vdd  drain_a3 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKLB3  drain_p   select_load drain_b3 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKVB3  vdd       select_vdd  drain_b3 vss sg13_lv_nmos w=40u l=0.13u ng=10
 
-XMT4   tail4     vbn       vss     vss sg13_lv_nmos w=80u l=1u ng=20
+XMT4   tail4     vbg       vss     vss sg13_lv_nmos w=80u l=1u ng=20
 XMA4   drain_a4  gate_in   tail4   vss sg13_lv_nmos w=30u l=0.13u ng=10
 XMB4   drain_b4  gate_ref  tail4   vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKLA4  drain_n   select_load drain_a4 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKVA4  vdd       select_vdd  drain_a4 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKLB4  drain_p   select_load drain_b4 vss sg13_lv_nmos w=30u l=0.13u ng=10
-XKVB4  vdd       select_vdd  drain_b4 vss sg13_lv_nmos w=30u l=0.13u ng=10
+XKLA4  drain_n   select_load drain_a4 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKVA4  vdd       select_vdd  drain_a4 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKLB4  drain_p   select_load drain_b4 vss sg13_lv_nmos w=40u l=0.13u ng=10
+XKVB4  vdd       select_vdd  drain_b4 vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * ---- loads --------------------------------------------------------------------
 XRLP   pkp       drain_p   vss rsil w=3u l=80u b=0              $ 188 ohm, peaked by the external ind_q10 (4 nH)
 XRLN   pkn       drain_n   vss rsil w=3u l=80u b=0
 CwDP   drain_p   vss       20f                                  $ drain wiring
 CwDN   drain_n   vss       20f
+
+* ---- low-range level keeper ---------------------------------------------------
+* In the low range units 2 to 4 dump to VDD, so these sinks draw the same
+* three half-tails through each load with no signal, and the drains keep the
+* high-range level. Their cascodes load both ranges alike.
+XMSKP  keep_p    vbg       vss     vss sg13_lv_nmos w=112u l=1u ng=28    $ 28 units match 30 at its higher Vds
+XKSKP  drain_p   select_vdd keep_p vss sg13_lv_nmos w=40u l=0.13u ng=10  $ cascode size, off in the high range
+XMSKN  keep_n    vbg       vss     vss sg13_lv_nmos w=112u l=1u ng=28
+XKSKN  drain_n   select_vdd keep_n vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * ---- quad gate coupling -------------------------------------------------------
 XCQP   drain_p   outp      cap_cmim w=14u l=14u                 $ 0.29 pF, corner 480 MHz with XRQP (tt)

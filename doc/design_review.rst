@@ -119,9 +119,9 @@ marked pending in the sign-off pending list is not yet judged.
 =========================================
 
 A second reading of the plan against the specification raised three more
-cases. Each concerns a part that comes later (the drawn core, the iip2 bench
-and the Verilog-A model), so each is carried on the pending list under the key
-given. Only the third could be shown on a block today, and it held.
+cases, each about a part that came after the first circuit (the drawn core,
+the iip2 bench and the Verilog-A model). The first two are now built; the
+third stays on the pending list until the model carries it.
 
 .. list-table::
    :header-rows: 1
@@ -138,17 +138,20 @@ given. Only the third could be shown on a block today, and it held.
        the mixer gain, or coupling asymmetry at the LO crossing, would not
        show in conv or lo_leak on schematics.
      - high
-     - Once the core is drawn, conv and lo_leak (mismatch runs included)
-       simulate its extracted netlist inside the whole circuit.
-     - pending key extracted_core_in_chain
+     - conv and lo_leak (mismatch runs included) simulate the extracted core
+       inside the whole circuit.
+     - cg_hi, cg_hi_typ, cg_hi_mc, lo_rf_iso and lo_rf_iso_mc in
+       signoff/docmixfe.toml, where the mixer cell has its layout key;
+       core_lo_rf_iso in signoff/mixer_core.toml.
    * - R2
      - iip2_yield is judged only at the 1.08 V corners, where the gain ahead
        of the quad is lowest. Input-referred IIP2 falls dB for dB with that
        gain, so tt and fast_cold are harder.
      - high
-     - Project rows holding the same 95 % yield at tt and fast_cold, at both
-       band edges, added with the iip2 bench.
-     - pending key iip2_yield_more_corners
+     - The locked iip2_yield row now names all four corners at both band
+       edges.
+     - iip2_yield (pending, with the model); on transistors, the twotone
+       rows iip2_nominal at all four corners.
    * - R3
      - The buffer's own second-order product turns differential through the
        inverters' mismatch and is missing from the IIP2 budget and the model.
@@ -163,3 +166,93 @@ given. Only the third could be shown on a block today, and it held.
        model and each draw's block simulations, and the ten-seed model to
        transistor IIP2 comparison gets a pass limit.
      - pending key buffer_im2_in_model
+
+3 Faults found in the first circuit
+===================================
+
+The first whole circuit was reviewed after it landed, by reading its
+netlists, benches and sign-off records and by short runs outside the project:
+two-tone decks and conv, s11 and startup at the corner crossings. The table
+lists each fault with its failing case, the fix taken and what covers it now.
+Figures are from the schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - Six draws at slow_hot and 2.0 GHz read +22.9 to +32.1 dBm IIP2 on
+       1.4 us records, two under +25 dBm; the mismatch product forms in the
+       quad, load and CMFB.
+     - high
+     - Quad at 24u/0.3u (eight fingers a device) with its VGQ replica to
+       match, which cuts the current-factor and threshold spread by a third.
+       The contributors were measured apart (doc/iip2_budget.rst).
+     - twotone rows iip2_nominal at every corner and both band edges;
+       ``make iip2-draws`` recorded in the README; iip2_yield through the
+       model comes with the model.
+   * - DR16
+     - ss transistors with bcs passives at 1.08 V and -40 C read 19.1 dB at
+       2.0 GHz; the high-range gain spread 19.1 to 40.4 dB.
+     - high
+     - S2D tails from a constant-gm reference set by an rsil, with an
+       overdrive trim that takes gain out at fast corners and high supply.
+       The spread is 10.2 dB (2.0 GHz) and 11.3 dB (3.7 GHz) against the
+       8 dB aim (open, on the pending list).
+     - cg_hi of signoff/crossing_ss_bcs.toml (project row, 21 dB at both
+       band edges); ``make crossings`` and the crossing table in the README.
+   * - DR17
+     - The common-mode loop held the mixer output common mode down only 7.6
+       to 10.9 dB at 20 MHz.
+     - high
+     - Not changed. The draws track the quad's gain mismatch, not the common
+       mode left at the output, and the common-mode path measured alone
+       refers to +44.9 dBm or better (three draws).
+     - cmfb_loop prints the loop gain and suppression at 20 MHz for every
+       state; twotone prints the 20 MHz common mode at the mixer output and
+       at IFP/IFN.
+   * - DR18
+     - The S2D load moved about 0.3 V between ranges, leaving the cascodes
+       0.115 V at ff, 1.08 V, 85 C with wcs passives; gain_step read 10.22 dB
+       in one draw.
+     - medium
+     - Switched sinks draw the steered units' current through the loads in
+       the low range, so the drains move at most 9 mV between ranges;
+       cascodes widened to 40 um.
+     - gain_step at every corner; startup prints each unit's pair and
+       cascode Vds and their minimum.
+   * - DR19
+     - Q 10 held only at 2.85 GHz (7.0 at 2.0 GHz, 12.9 at 3.7 GHz).
+     - medium
+     - The peaking inductor model carries series and shunt loss (Q 9.77 to
+       10.24 over 2.0 to 3.7 GHz), and every deck passes flo to the balun.
+     - ind_q bench (``make ind-q``); balun bench at every corner.
+   * - DR20
+     - The cell to be drawn held the common-mode compensation too.
+     - medium
+     - The compensation is its own cell, cm_comp, on the load side of the
+       loop cut; the mixer cell holds exactly the quad and the load.
+     - lvs of signoff/mixer_core.toml; cmfb_pm at every corner.
+   * - DR21
+     - 500 ns two-tone records read a false IM2 floor (slope 1.7 dB/dB).
+     - medium
+     - IIP2 and IIP3 by extrapolation from two tone levels with both slopes
+       checked; a run more than 0.3 dB/dB off fails. Tones rise over
+       150 ns and every record is averaged over one LO period before a
+       least-squares fit with drift. The numerical floor, read with one
+       tone, is -113 dBc at -40 dBm (+73 dBm).
+     - pytest cases of meas/twotone.py and meas/twotone_post.py; the twotone
+       rows.
+   * - DR22
+     - meas/loop.py did not check the low-frequency loop phase, and both held
+       phases used LOP's levels.
+     - low
+     - A loop whose phase at the lowest frequency lies more than 90 degrees
+       from that of negative feedback fails. Each held phase takes its own
+       side's LO peak and its own share of the LO-averaged quad current.
+     - pytest case of the positive loop; cmfb_pm.

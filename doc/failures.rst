@@ -75,3 +75,86 @@ wrapped and still passed. The compensation is now a cell of its own
 (cm_comp) on the load-gate side of the cut, which gives back the loop of the
 landed design: 62.35 degrees at fast_cold with the LO off
 (`signoff sim signoff/docmixfe.toml cmfb_loop --corner fast_cold`, schematic).
+
+5 Gain spread over the passive corners
+======================================
+
+With the S2D tails mirrored from the fixed 50 uA reference, conv at ss,
+1.08 V, -40 C with bcs passives read 19.1 dB at 2.0 GHz, and the high-range
+gain spread 19.1 to 40.4 dB over the corners and crossings, because every
+gain-setting element is rsil. A constant-gm reference now sets the S2D tails.
+Four attempts on the way failed:
+
+* The first beta multiplier (K 4, L 0.13 um, an 8 um PMOS mirror) followed the
+  supply. At 1.08 V its second device had 0.24 V across it against 0.65 V for
+  the first, so gm times R read 0.68 at ss, 1.08 V, -40 C, bcs against 0.85 at
+  1.32 V. A 32 um mirror raised that device's Vds to 0.39 V and gm times R to
+  0.76. A cascode on it left it in triode (Vds 0.07 V) and was dropped.
+* A VGS-over-R reference needs two gate voltages of headroom (about 1.2 V at
+  ss, -40 C), so at 1.08 V it barely conducted. Dropped.
+* The constant-gm tails alone still left 17.5 dB (2.0 GHz) and 14.9 dB
+  (3.7 GHz) of spread, because the mixer and the self-biased buffer span
+  11 dB on their own. An overdrive trim takes a current that grows with
+  VDD - VTN - VTP out of the tail reference (48 % at tt, 18 % at ss, 1.08 V,
+  -40 C, bcs, 76 % at ff, 1.32 V, -40 C, wcs). The spread is now 10.2 and
+  11.3 dB, still above the 8 dB aim (open).
+* The first trim magnified the mismatch of its small reference device, and
+  cg_hi read a sigma of 1.2 dB at slow_hot over five draws. A reference four
+  times larger cut the S2D drain sigma from 31 to 12.8 mV and the gain sigma
+  to 0.5 dB.
+* A constant-gm LNA was tried and dropped: S11 at slow_hot fell to -10.4 dB
+  with no gain in spread. The LNA stays on the reference current.
+
+6 S2D levels and headroom
+=========================
+
+The S2D load carried four units in the high range and one in the low, so its
+DC level moved about 0.3 V between ranges and the cascodes had 0.115 V at ff,
+1.08 V, 85 C with wcs passives. Two switched sinks now draw three half-tails
+through each load in the low range only, so the drains move at most 9 mV
+between ranges. With 30 units the keeper read 21 mV above the steered units
+(its higher Vds), so it has 28. At ss, 1.08 V, -40 C, bcs the pair had only
+0.16 V and its gain stopped rising with current; 40 um cascodes raised it to
+0.196 V.
+
+7 Quad matching and the two-tone bench
+======================================
+
+A slow_hot draw read +27.3 dBm IIP2 with the 16u/0.2u quad. The kit's 2 nm
+length spread does not shrink with area, so the quad moved to 24u/0.3u, which
+cuts the current-factor and threshold spread by a third; that draw's
+mixer-output IIP2 rose from +26.0 to +30.8 dBm. 32u/0.4u gave +35.4 dBm but
+cost 2.2 dB of gain at slow_hot, 3.7 GHz. The quad has eight fingers a device
+so that the common-centroid rows of the layout stay whole.
+
+The two-tone bench met three faults of its own:
+
+* Tones switched on at once left a 5 mV offset in the AC-coupled buffer
+  (time constant about 0.4 us) that mixed with the 20 MHz common mode into
+  the IM2 line. The tones now rise over 150 ns under a raised-cosine envelope.
+* That envelope, built as an expression source, gave no tones at all in the
+  sign-off runs while a short standalone deck worked (not explained), and a
+  multiplying source halved the time step. The envelope is now sine sources
+  with delayed cancelling sidebands, exact to 1e-14.
+* Linear interpolation of the few points in each LO cycle spread the LO into
+  the 20 MHz line. The post script averages each record over one LO period
+  before the fit.
+
+Still open: in mismatch draws the LO switch-on moves the mixer output's
+differential level by up to 5 mV, and the buffer has not settled from it in a
+600 ns record, so IM2 at IFP/IFN fails the slope check in most draws while
+the mixer-output IM2 does not.
+
+8 Drawn core
+============
+
+The first layout had four V1.c1 errors: the Via1 at each quad gate-bar end sat
+0.05 um past the last contact, leaving 0.035 um of Metal1 end cover against
+0.05 um. The via now sits over the last contact. The first extraction showed
+2.0 fF of differential LO-to-IF coupling imbalance, because IFP ran beside LOP
+and IFN beside LON in both quad rows. The track order was swapped per row, the
+dummies moved to the GN side, the IF verticals were given equal length and the
+crossing was centred on the IF overlap (row gap 2.0 to 2.8 um), which brought
+the imbalance to 0.001 fF. The layout-fault patch went stale once after a
+track-order change and the faults check reported an error, not a catch. It
+was made again against the final script.

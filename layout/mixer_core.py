@@ -11,7 +11,7 @@ import gdstk
 # ---- device sizes ------------------------------------------------------------
 # Keep in step with circuit/mixer.sp. Width and length in um, fingers per device.
 #            w      l     ng
-QUAD = {"w": 16.0, "l": 0.20, "ng": 4}     # XM1..XM4  sg13_lv_nmos
+QUAD = {"w": 24.0, "l": 0.30, "ng": 8}     # XM1..XM4  sg13_lv_nmos
 LOAD = {"w": 60.0, "l": 0.30, "ng": 12}    # XM5, XM6  sg13_lv_pmos
 
 # ---- layers ------------------------------------------------------------------

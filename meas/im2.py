@@ -12,7 +12,6 @@ from meas.runfiles import figure, main_guard, need, parameters, run_folder
 WINDOW = 200e-9
 GRID = 5e6
 HIGHEST = 500e6
-RF_GAIN_DB = 19.0
 RF_TONE_DBM = -30.0
 
 

@@ -41,6 +41,29 @@ def worst_settle(time, nodes, ramp_end):
     return max(settle_time(time, values, ramp_end) for values in nodes)
 
 
+def s2d_stack(levels, units=4):
+    """Pair and cascode Vds of each S2D unit in the high range, the lower side of each.
+
+    levels maps the S2D node names (tail1, drain_a1, drain_b1, ..., drain_p,
+    drain_n) to their settled voltages. In the high range every unit's A
+    cascode feeds drain_n and its B cascode drain_p.
+    """
+    missing = [name for name in ("drain_p", "drain_n") if name not in levels]
+    missing += [f"{side}{unit}" for unit in range(1, units + 1)
+                for side in ("tail", "drain_a", "drain_b") if f"{side}{unit}" not in levels]
+    if missing:
+        raise RunError(f"S2D stack lacks {', '.join(missing)}")
+    pair = []
+    cascode = []
+    for unit in range(1, units + 1):
+        tail = levels[f"tail{unit}"]
+        drain_a = levels[f"drain_a{unit}"]
+        drain_b = levels[f"drain_b{unit}"]
+        pair.append(min(drain_a - tail, drain_b - tail))
+        cascode.append(min(levels["drain_n"] - drain_a, levels["drain_p"] - drain_b))
+    return pair, cascode
+
+
 def main():
     folder = run_folder()
     values = parameters(os.path.join(folder, "startup.par"))
@@ -55,6 +78,9 @@ def main():
               plot["v(ifp)"], plot["v(ifn)"]]
     common = (plot["v(xdut.mixp)"] + plot["v(xdut.mixn)"]) / 2
     reference = final_value(time, plot["v(xdut.xcmfb.vcmref)"])
+
+    s2d_nodes = ["vbg", "cascode", "drain_p", "drain_n"] + [f"tail{unit}" for unit in range(1, 5)]
+    s2d = [plot[f"v(xdut.xs2d.{name})"] for name in s2d_nodes]
 
     figure("lna_settle_us", 1e6 * worst_settle(time, lna, ramp_end), 3)
     figure("buffer_settle_us", 1e6 * worst_settle(time, buffer, ramp_end), 3)
@@ -71,8 +97,20 @@ def main():
                  "ifp", "ifn", "xdut.vbn", "xdut.vgq", "xdut.gp", "xdut.gn"):
         label = name.replace("xdut.", "").replace(".", "_")
         figure(f"op_{label}_v", final_value(time, plot[f"v({name})"]))
+    figure("s2d_settle_us", 1e6 * worst_settle(time, s2d, ramp_end), 3)
+
+    # S2D stack, high range
+    names = s2d_nodes + [f"{side}{unit}" for unit in range(1, 5) for side in ("drain_a", "drain_b")]
+    levels = {name: final_value(time, plot[f"v(xdut.xs2d.{name})"]) for name in names}
+    for name in ("vbg", "cascode", "drain_p", "drain_n"):
+        figure(f"op_s2d_{name}_v", levels[name])
+    pair, cascode = s2d_stack(levels)
     for unit in range(1, 5):
-        figure(f"s2d_tail{unit}_vds_v", final_value(time, plot[f"v(xdut.xs2d.tail{unit})"]))
+        figure(f"s2d_tail{unit}_vds_v", levels[f"tail{unit}"])
+        figure(f"s2d_pair{unit}_vds_v", pair[unit - 1])
+        figure(f"s2d_cascode{unit}_vds_v", cascode[unit - 1])
+    figure("s2d_pair_vds_min_v", min(pair))
+    figure("s2d_cascode_vds_min_v", min(cascode))
     figure("idd_ma", -1e3 * final_value(time, plot["i(vsupply)"]), 3)
 
 

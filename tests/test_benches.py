@@ -148,3 +148,38 @@ def test_worst_settle_takes_the_slower_node_in_either_order():
     forward = startup.worst_settle(time, [fast, slow], 1e-6)
     assert forward == startup.worst_settle(time, [slow, fast], 1e-6)
     assert forward == pytest.approx(0.4e-6 * np.log(0.2 / 5e-3), rel=1e-2)
+
+
+def test_positive_feedback_loop_fails():
+    # Phase near 180 degrees at DC: a latch, whatever its crossing reads.
+    freq = np.logspace(3, 10, 1401)
+    response = -100 / ((1 + 1j * freq / 1e6) * (1 + 1j * freq / 1e7))
+    with pytest.raises(loop.LoopError, match="positive"):
+        loop.phase_margin(freq, 20 * np.log10(abs(response)), np.degrees(np.angle(response)))
+
+
+def test_positive_feedback_fails_with_the_phase_wrapped_either_way():
+    freq = np.logspace(3, 10, 1401)
+    response = -100 / (1 + 1j * freq / 1e6) ** 2
+    phase = np.degrees(np.angle(response))
+    for shifted in (phase, phase + 360.0, phase - 360.0):
+        with pytest.raises(loop.LoopError):
+            loop.phase_margin(freq, 20 * np.log10(abs(response)), shifted)
+
+
+def test_loop_gain_at_the_if():
+    freq = np.logspace(3, 10, 1401)
+    # T is 2 at -60 degrees at 20 MHz, so |1 + T| is sqrt(7) (8.45 dB), against
+    # 6.02 dB for |T| and 4.77 dB for |1 - T|.
+    response = 4 / (1 + 1j * freq / (20e6 / np.sqrt(3)))
+    found = loop.at_frequency(freq, 20 * np.log10(abs(response)), np.degrees(np.angle(response)), 20e6)
+    assert abs(found) == pytest.approx(2.0, rel=2e-3)
+    assert np.degrees(np.angle(found)) == pytest.approx(-60.0, abs=0.2)
+    assert 20 * np.log10(abs(1 + found)) == pytest.approx(8.45, abs=0.02)
+
+
+def test_loop_gain_outside_the_sweep_fails():
+    freq = np.logspace(3, 7, 101)
+    response = 100 / (1 + 1j * freq / 1e6)
+    with pytest.raises(loop.LoopError):
+        loop.at_frequency(freq, 20 * np.log10(abs(response)), np.degrees(np.angle(response)), 20e6)

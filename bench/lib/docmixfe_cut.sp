@@ -8,7 +8,7 @@
 
 Xbias   iref vbn vgq vdd vss                        bias
 Xlna    rfin lna_out vbn vdd vss                    lna
-Xs2d    lna_out gp gn pkp pkn gain vbn vgq vdd vss  s2d
+Xs2d    lna_out gp gn pkp pkn gain vgq vdd vss      s2d
 Xpeakp  vdd pkp                                     ind_q10 lval=4n
 Xpeakn  vdd pkn                                     ind_q10 lval=4n
 Xmixer  gp gn lop lon mixp mixn vcmfb vdd vss       mixer
