@@ -77,7 +77,7 @@ iip2: deps layout
 # script fails has no figure in values.csv; its log says why.
 IIP2_CORNER ?= slow_cold
 iip2-draws: deps layout
-	signoff sim $(CONFIG) twotone --corner $(IIP2_CORNER) --samples 20 --seed 1 -j 8 --at frf=2.0e9,3.7e9 --out build/iip2/draws
+	signoff sim $(CONFIG) twotone --corner $(IIP2_CORNER) --samples 20 --seed 1 -j 4 --at frf=2.0e9,3.7e9 --out build/iip2/draws
 
 # Contributors: ideal LO balun, single-tone numerical floor, common-mode current
 # injected at the mixer output (three draws), buffer alone (ten draws).

@@ -30,7 +30,7 @@ docmixfe two-tone intercept testbench
 
 * worst-case balun, lo_imbal = 1 and lo_skew = 1 give a balanced one
 .param lo_imbal = 1.18
-.param lo_skew  = 13n
+.param lo_skew  = 17n
 
 * common-mode current into each mixer output
 .param icm      = 0

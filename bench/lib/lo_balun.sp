@@ -1,7 +1,7 @@
 *==============================================================================
 * lo_balun.sp    lumped 1:2 LO balun, Q 10, worst-case imbalance
 *==============================================================================
-.subckt lo_balun in lop lon vss flo=2.85e9 imbal=1.18 lskew=13n lpri=5n lhalf=5n
+.subckt lo_balun in lop lon vss flo=2.85e9 imbal=1.18 lskew=17n lpri=5n lhalf=5n
 
 .param kps    = 0.95
 .param khalf  = 0.95
