@@ -158,3 +158,31 @@ crossing was centred on the IF overlap (row gap 2.0 to 2.8 um), which brought
 the imbalance to 0.001 fF. The layout-fault patch went stale once after a
 track-order change and the faults check reported an error, not a catch. It
 was made again against the final script.
+
+9 Two-tone floor and run time
+=============================
+
+With the 24u/0.3u quad and the extracted core, -40 and -30 dBm tones failed
+the slope check at three of the eight nominal points: at 34 dB of gain
+(fast_cold, 3.7 GHz) the -30 dBm record was compressed, and where nominal IIP2
+lies near +40 dBm the 20 MHz line grew 1.4 to 3.1 dB/dB. The tones moved to
+-45 and -35 dBm, and the deck tightens reltol to 1e-5 and vntol to 1e-8,
+because the IM2 line at the IF is a few microvolts against the default 1 uV
+vntol. That let tt at 3.7 GHz pass (slope 1.88 where it read 1.38) and
+doubled the run time. slow_hot at 2.0 GHz still fails with slope 1.3 to 1.6,
+and a 1.2 us record there read slope 3.1 (+47.5 dBm), so at that point the
+square-law product is below what the bench resolves. Still open.
+
+In the first clean-clone run of CI the four 3.7 GHz twotone runs took more
+than the bench's 15 minutes, because a mismatch record ran beside it on the
+same cores. The bench now has 30 minutes.
+
+10 Noise estimate after the S2D bias change
+===========================================
+
+The held-phase DSB noise estimate at tt read 13.8 dB in the sign-off run
+against 10.2 dB for the landed design. The S2D now takes its tails from the
+constant-gm reference with its overdrive trim (48 % of the tail current is
+taken out at tt) and has the level-keeper sinks on its loads. Which of these
+costs the noise was not run apart. The row is a stretch row and stays on the
+pending list.

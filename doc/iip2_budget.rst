@@ -33,9 +33,9 @@ slow_hot and 3.7 GHz (24.2 to 22.0 dB) against 1.2 dB for 0.3 um.
 The twotone testbench drives the whole circuit in the high range through the
 50 ohm source with tones at f_LO + 15 and f_LO + 35 MHz and the -3 dBm LO
 through the worst-case balun. Two records of 600 ns are taken, with tones of
--40 and -30 dBm each. Every 5 MHz line up to 200 MHz is fitted over the last
-400 ns with a linear drift term, after the record is averaged over one LO
-period. The average removes the LO, which linear interpolation would
+-45 and -35 dBm each, at a reltol of 1e-5 and a vntol of 1e-8. Every 5 MHz
+line up to 200 MHz is fitted over the last 400 ns with a linear drift term,
+after the record is averaged over one LO period. The average removes the LO, which linear interpolation would
 otherwise spread into the 20 MHz line. IIP2 and IIP3 are the mean of the two
 levels' values, and a run fails when IM2 grows more than 0.3 dB/dB away from
 2 dB/dB, or either IM3 product more than 0.3 dB/dB away from 3 dB/dB.
@@ -57,8 +57,11 @@ both levels).
 3 Nominal figures
 =================
 
-The table gives the twotone figures without mismatch (schematic, estimated
-wire loads). The gain is the high-range conversion gain at -40 dBm a tone.
+The tables of this section and of section 5 were run with -40 and -30 dBm
+tones, the sign-off tolerances and the schematic core, before the tone levels
+and tolerances above were set. The figures of the present bench on the
+extracted core are in the README. The table gives the twotone figures without
+mismatch (schematic, estimated wire loads). The gain is the high-range conversion gain at -40 dBm a tone.
 Runs whose IM2 slope lies outside 1.7 to 2.3 dB/dB fail, and the table then
 gives both levels' values in brackets.
 
@@ -264,6 +267,10 @@ and the AC-coupled buffer follows it with its 0.4 us differential time
 constant. Its output offset still moves 0.3 mV in 50 ns at 600 ns, and the
 20 MHz line read in successive windows then varies by a factor of 10 while
 the mixer output's line holds within 30 %.
+
+The draws of ``make iip2-draws`` (seed 1, slow_cold, 2.0 GHz, -45 and
+-35 dBm tones, extracted core) are in the README. The 3.7 GHz draws were not
+run.
 
 6 Common-mode loop
 ==================
