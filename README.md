@@ -54,7 +54,7 @@ The IP has the following ports.
 ## 3 Results
 
 The figures below come from one sign-off run, `make test` (`signoff run` of every configuration in
-`signoff/`) in a clean clone of commit 1bf34d7 with `.ci/run` (signoff 1.6c). The mixer core is the
+`signoff/`) in a clean clone of commit 3dfec0d with `.ci/run` (signoff 1.6c). The mixer core is the
 extracted layout (Magic, capacitance only) inside the whole circuit in every conv, lo_leak and twotone
 run; every other block is a schematic on transistors with estimated wire loads. No model exists yet.
 The first table gives the worst case of each row.
@@ -75,7 +75,7 @@ The first table gives the worst case of each row.
 | startup_buffer | at most 2 us         | 0.26 us               | slow_hot                           | extracted core in chain | met             |
 | startup_cm     | at most 2 us         | 0 us                  | settled by the end of the ramp     | extracted core in chain | met             |
 | cg_hi (project row, ss 1.08 V -40 C bcs) | at least 21 dB | 22.43 dB  | 2.0 GHz (25.17 at 3.7)             | extracted core in chain | met             |
-| iip2_nominal (project row) | at least +28 dBm | +34.0 dBm | slow_cold, 2.0 GHz; 3 points measured                  | extracted core in chain | pending: 5 of 8 points give no figure |
+| iip2_nominal (project row) | at least +28 dBm | +30.1 dBm | slow_cold, 3.7 GHz; 5 points measured                  | extracted core in chain | pending: 3 of 8 points give no figure |
 | iip2_yield     | 95 % of draws        | not measured          | needs the model                    |                         | pending         |
 | model_cg_hi, model_cg_lo | at most 1 dB | not measured         | needs the model                    |                         | pending         |
 | nf_dsb (stretch) | at most 5 dB       | 13.84 dB (estimate)   | tt, held-phase .noise              | extracted core in chain | missed, stretch |
@@ -142,18 +142,19 @@ The table gives the iip2_nominal row of the run above (extracted core).
 | Corner | frf | IIP2 (dBm) | IM2 slope | IIP3 (dBm) | IM3 slope | mixer-output IIP2 (dBm) | gain at -45 dBm (dB) | quad gates (dB, deg) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 2.0 GHz | +41.8 | 1.79 | -11.4 | 3.05 | +41.3 | 30.1 | -1.17, -4.2 |
-| tt | 3.7 GHz | no value (see its run.log) | | | | | | |
+| tt | 3.7 GHz | +36.3 | 1.81 | -10.6 | 3.07 | +35.4 | 29.3 | -1.59, -7.1 |
 | slow_hot | 2.0 GHz | fails: IM2 grows 1.31 dB/dB | | | | | | |
-| slow_hot | 3.7 GHz | no value (see its run.log) | | | | | | |
+| slow_hot | 3.7 GHz | fails: IM2 grows 1.37 dB/dB | | | | | | |
 | slow_cold | 2.0 GHz | +34.0 | 2.02 | -10.6 | 2.93 | +34.2 | 27.7 | -1.57, -5.3 |
-| slow_cold | 3.7 GHz | no value (see its run.log) | | | | | | |
+| slow_cold | 3.7 GHz | +30.1 | 1.71 | -10.1 | 3.03 | +31.0 | 27.7 | -2.01, -9.1 |
 | fast_cold | 2.0 GHz | +39.0 | 1.82 | -12.0 | 2.91 | +39.6 | 31.4 | -0.99, -2.3 |
-| fast_cold | 3.7 GHz | no value (see its run.log) | | | | | | |
+| fast_cold | 3.7 GHz | fails: IM2 grows 1.64 dB/dB | | | | | | |
 
-Where a point has no figure, its run failed the slope check or did not finish, and the row stands on
-the pending list. At 2.0 GHz the nominal product lies near +35 dBm or above, and at slow_hot the
-20 MHz line does not grow as a square law at these levels (a 1.2 us record there read a slope of 3.1
-at +47.5 dBm), so the bench cannot resolve it. Every point that has a figure is above +28 dBm.
+Three points have no figure, because their runs fail the slope check: at slow_hot at both band edges
+and at fast_cold at 3.7 GHz the 20 MHz line grows only 1.3 to 1.6 dB/dB between the two levels, a
+floor under the product that the 600 ns records do not resolve (a 1.2 us record at slow_hot and
+2.0 GHz read a slope of 3.1 at +47.5 dBm). The row stands on the pending list. Every point that has
+a figure is at +30.1 dBm or better.
 
 `make iip2-draws` runs 20 fixed-seed mismatch draws (seed 1) at slow_cold, the corner with the lowest
 nominal figure, at both band edges. It ran the 2.0 GHz draws (extracted core); the 20 draws at 3.7 GHz
@@ -289,17 +290,18 @@ The table gives the time of each bench run of the docmixfe sign-off above (`make
 
 | Bench | Runs | Median (s) | Longest (s) | Total (CPU min) |
 |-------|------|------------|-------------|-----------------|
-| cmfb_loop | 4 | 81 | 86 | 5.4 |
-| conv | 48 | 201 | 460 | 155.9 |
-| lo_leak | 48 | 89 | 115 | 58.3 |
-| noise | 1 | 62 | 62 | 1.0 |
-| s11 | 4 | 2 | 3 | 0.1 |
-| startup | 4 | 5 | 5 | 0.3 |
-| twotone | 8 | 736 | 888 | 78.1 |
+| cmfb_loop | 4 | 57 | 58 | 3.7 |
+| conv | 48 | 134 | 315 | 101.4 |
+| lo_leak | 48 | 59 | 79 | 39.9 |
+| noise | 1 | 47 | 47 | 0.8 |
+| s11 | 4 | 1 | 1 | 0.1 |
+| startup | 4 | 2 | 2 | 0.2 |
+| twotone | 8 | 939 | 1088 | 98.1 |
 
-Each time is the wall time of one single-threaded ngspice run with its post script. These times come from the first clean-clone run, in which `make iip2-draws` ran beside the sign-off on
-the same eight cores, so they are about 1.5 times those of a machine with nothing else running (conv
-took 125 s and lo_leak 26 s at the median in the last uncontended run); the spec check took 2610 s.
+Each time is the wall time of one single-threaded ngspice run with its post script. These times come from the second clean-clone run, with nothing else running on the eight cores. The
+spec check of docmixfe took 2221 s, set by the four 3.7 GHz twotone runs, which start last and
+take about 24 minutes each with the tightened tolerances. The whole .ci/run took about 45 minutes,
+against the 30 minute aim; the item stands on the pending list.
 Mismatch runs of conv skip the low range, because the gain step is not a mismatch row.
 
 ## 8 Open items
