@@ -300,7 +300,7 @@ The table gives the time of each bench run of the docmixfe sign-off above (`make
 
 Each time is the wall time of one single-threaded ngspice run with its post script. These times come from the second clean-clone run, with nothing else running on the eight cores. The
 spec check of docmixfe took 2221 s, set by the four 3.7 GHz twotone runs, which start last and
-take about 24 minutes each with the tightened tolerances. The whole .ci/run took about 45 minutes,
+take 16 to 18 minutes each with the tightened tolerances. The whole .ci/run took about 45 minutes,
 against the 30 minute aim; the item stands on the pending list.
 Mismatch runs of conv skip the low range, because the gain step is not a mismatch row.
 
