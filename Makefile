@@ -29,10 +29,17 @@ test: deps pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The sign-offs run side by side, so the short ones take the cores that the
+# last twotone runs of docmixfe leave idle; their logs are printed after.
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	    signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@for config in $(CONFIGS); do \
+	    cat build/signoff-$$(basename $$config .toml).log; \
+	done
+	@for config in $(CONFIGS); do \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
 	        || { echo "sign-off of $$config did not end in PASS or OPEN"; exit 1; }; \
 	done

@@ -25,8 +25,17 @@ docmixfe two-tone intercept testbench
 .param tstop    = 600n
 .param tramp    = 150n
 .param tmax     = {1/(20*frf)}
+.param tol_rel_a = 3e-6
 .param tol_rel  = 1e-5
 .param tol_vn   = 1e-8
+.param tsettle  = 80n
+
+* record 2 is level b alone, in the second ngspice that record 0 starts
+.param record   = 0
+
+* mixer output levels with the LO on, from the settling run
+.param ic_p     = 0.6
+.param ic_n     = 0.6
 
 * worst-case balun, lo_imbal = 1 and lo_skew = 1 give a balanced one
 .param lo_imbal = 1.18
@@ -43,8 +52,11 @@ docmixfe two-tone intercept testbench
 .csparam icm_c     = {icm}
 .csparam tstop_c   = {tstop}
 .csparam tmax_c    = {tmax}
+.csparam tol_rel_a_c = {tol_rel_a}
 .csparam tol_rel_c = {tol_rel}
 .csparam tol_vn_c  = {tol_vn}
+.csparam tsettle_c = {tsettle}
+.csparam record_c  = {record}
 
 * ---- supply and bias ---------------------------------------------------------
 Vsupply vdd     0       {vdd}
@@ -94,14 +106,21 @@ Icm_n   xdut.mixn 0     dc 0 sin(0 {icm} {fif})
 Xdut    rfin lop lon ifp ifn gain iref vdd 0        docmixfe
 Xload   ifp ifn 0                                   if_load
 
+* ---- start with the LO already on -------------------------------------------
+* With the LO switched on from its DC operating point, the quad's current
+* pulls the mixer output common mode down 170 mV for 50 ns and, in a draw,
+* moves its differential level by a few mV. The AC-coupled buffer then takes
+* over 1 us to forget the step, and the 20 MHz line of a 600 ns record drifts
+* with it. The operating point is therefore taken with the mixer outputs held
+* at their LO-on averages from a short settling run, so the coupling caps start
+* charged as they would be after the LO had run for a long time.
+.ic v(xdut.mixp)={ic_p} v(xdut.mixn)={ic_n}
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 
-* The 20 MHz IM2 line at the IF is a few microvolts. The sign-off's reltol of
-* 1e-4 with the default 1 uV vntol left a floor under it that grew with the
-* tones, so this deck tightens both.
-option reltol=$&tol_rel_c vntol=$&tol_vn_c
+if $&record_c < 1
 echo "flo = $&flo_c" > twotone.par
 echo "tones = $&tones_c" >> twotone.par
 echo "levels = $&levels_c" >> twotone.par
@@ -110,20 +129,72 @@ echo "tstop = $&tstop_c" >> twotone.par
 echo "ptone_a_dbm = $&ptone_a_c" >> twotone.par
 echo "ptone_b_dbm = $&ptone_b_c" >> twotone.par
 
+* ---- LO-on levels of the mixer outputs ---------------------------------------
+* The hold values start at the LO-off operating point, so the settling run
+* itself starts unforced. Its average spans whole LO periods.
+op
+let hold_p = v(xdut.mixp)
+let hold_n = v(xdut.mixn)
+echo "mix_off_p = $&hold_p" >> twotone.par
+echo "mix_off_n = $&hold_n" >> twotone.par
+alterparam ic_p = $&hold_p
+alterparam ic_n = $&hold_n
+alterparam ptone = -200
+reset
+save v(xdut.mixp) v(xdut.mixn)
+tran 1p $&tsettle_c 0 $&tmax_c
+let span = floor(0.25*$&tsettle_c*$&flo_c)/$&flo_c
+let from = $&tsettle_c - $&span
+meas tran mix_on_p avg v(xdut.mixp) from=$&from to=$&tsettle_c
+meas tran mix_on_n avg v(xdut.mixn) from=$&from to=$&tsettle_c
+echo "mix_on_p = $&mix_on_p" >> twotone.par
+echo "mix_on_n = $&mix_on_n" >> twotone.par
+alterparam ic_p = $&mix_on_p
+alterparam ic_n = $&mix_on_n
+
+* ---- tone level b, in a second ngspice ---------------------------------------
+* Both records take the tight tolerances below, so the levels run side by
+* side to keep a 3.7 GHz run near 15 minutes. The copy of this deck differs
+* in record and in the hold values only, so it carries the same seed and the
+* same mismatch draw; its operating point is compared in the post script.
+if $&levels_c > 1
+  shell sh -c "sed -e /^.param.record/s/0/2/ -e /^.param.ic_p/s/0.6/$&mix_on_p/ -e /^.param.ic_n/s/0.6/$&mix_on_n/ run.sp > twotone_b.sp"
+  shell sh -c "(ngspice -b twotone_b.sp > twotone_b.log 2>&1; echo finished > twotone_b.done) &"
+end
+
 * ---- tone level a -----------------------------------------------------------
+* The 20 MHz IM2 line at the IF is a few microvolts. The sign-off's reltol of
+* 1e-4 with the default 1 uV vntol leaves a floor under it that grows with the
+* tones, so both records tighten them, and the weaker record, whose IM2 lies
+* 20 dB lower, takes a reltol three times tighter. reset restores the deck's
+* options, so they are set again after it.
+alterparam ptone = $&ptone_a_c
+reset
+option reltol=$&tol_rel_a_c vntol=$&tol_vn_c
 save v(ifp) v(ifn) v(xdut.mixp) v(xdut.mixn) v(xdut.gp) v(xdut.gn)
 tran 1p $&tstop_c 0 $&tmax_c
 write twotone_a.raw
 
-* ---- tone level b -----------------------------------------------------------
-* A fresh circuit for the second level, so both records start from the same
-* operating point.
+* The second run's log joins this one, so its errors void the run.
 if $&levels_c > 1
-  alterparam ptone = $&ptone_b_c
-  reset
-  save v(ifp) v(ifn) v(xdut.mixp) v(xdut.mixn) v(xdut.gp) v(xdut.gn)
-  tran 1p $&tstop_c 0 $&tmax_c
-  write twotone_b.raw
+  shell sh -c "while [ ! -e twotone_b.done ]; do sleep 2; done"
+  shell sh -c "cat twotone_b.log"
+end
+
+else
+
+* ---- tone level b -----------------------------------------------------------
+op
+let hold_p = v(xdut.mixp)
+let hold_n = v(xdut.mixn)
+echo "mix_off_p = $&hold_p" > twotone_b.par
+echo "mix_off_n = $&hold_n" >> twotone_b.par
+alterparam ptone = $&ptone_b_c
+reset
+option reltol=$&tol_rel_c vntol=$&tol_vn_c
+save v(ifp) v(ifn) v(xdut.mixp) v(xdut.mixn) v(xdut.gp) v(xdut.gn)
+tran 1p $&tstop_c 0 $&tmax_c
+write twotone_b.raw
 end
 .endc
 .end

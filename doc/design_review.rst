@@ -242,10 +242,11 @@ Figures are from the schematic unless the row says extracted.
      - 500 ns two-tone records read a false IM2 floor (slope 1.7 dB/dB).
      - medium
      - IIP2 and IIP3 by extrapolation from two tone levels with both slopes
-       checked; a run more than 0.3 dB/dB off fails. Tones rise over
-       150 ns and every record is averaged over one LO period before a
-       least-squares fit with drift. The numerical floor, read with one
-       tone, is -113 dBc at -40 dBm (+73 dBm).
+       checked; a run more than 0.3 dB/dB off fails. Both records start
+       with the mixer outputs at their LO-on levels from a short LO-only
+       run, tones rise over 150 ns, and every record is averaged over one
+       LO period before a least-squares fit with drift. The floor, read
+       with one tone at slow_hot and 2.0 GHz, is -105 dBc.
      - pytest cases of meas/twotone.py and meas/twotone_post.py; the twotone
        rows.
    * - DR22

@@ -186,3 +186,38 @@ constant-gm reference with its overdrive trim (48 % of the tail current is
 taken out at tt) and has the level-keeper sinks on its loads. Which of these
 costs the noise was not run apart. The row is a stretch row and stays on the
 pending list.
+
+11 Two-tone records that had not settled
+========================================
+
+Three faults of the twotone testbench together gave the slope failures of
+sections 7 and 9.
+
+* ``reset`` restores the options of the deck. The tightened reltol and vntol
+  were set once, before level a, so level b ran at the sign-off's 1e-4 and
+  1 uV. With both levels at those tolerances six of eight nominal points
+  failed the IM2 slope check. The options are now set after every reset.
+* The LO was switched on at t = 0 from the LO-off operating point. The quad's
+  current pulled the mixer output common mode down by 170 mV for 50 ns, the
+  buffer output common mode rose to 1.07 V, and in a draw the mixer output's
+  differential level moved by 3 to 9 mV. The AC-coupled buffer took over
+  1 us to forget that step, and the 20 MHz line at IFP/IFN changed by a
+  factor of 10 between 200 ns windows while the mixer-output line held. An
+  80 ns settling run with the LO alone now measures the LO-on averages of
+  the mixer outputs, and both records start from an operating point with the
+  mixer outputs held there (``.ic``), so the coupling caps start charged as
+  after a long LO run. The windows then agree from 175 ns on.
+* With one tone at slow_hot and 2.0 GHz the 20 MHz line stood at -80 dBc in
+  the old records, from the tone's gain still settling after its ramp. In
+  settled records it stands at -105 dBc.
+
+With the records settled, slow_hot at 2.0 GHz still failed at -45/-35 dBm
+(slope 2.49), because its IM2 at -45 dBm (0.6 uV at the mixer output) sits
+at the floor of a reltol of 1e-5. At 3e-6 the same point read +41.4 dBm with
+slope 1.94, and at -40/-30 dBm with 1e-5 it read +41.8 dBm with slope 1.98.
+
+Both records at the tight tolerances made a 3.7 GHz run take 30 minutes,
+the bench's limit, so level b now runs in a second ngspice, started by the
+deck from a copy of itself that differs only in the level and the hold
+values. It carries the same seed, and the post script fails the run unless
+both records start from one LO-off operating point.

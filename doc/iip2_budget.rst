@@ -32,13 +32,18 @@ slow_hot and 3.7 GHz (24.2 to 22.0 dB) against 1.2 dB for 0.3 um.
 
 The twotone testbench drives the whole circuit in the high range through the
 50 ohm source with tones at f_LO + 15 and f_LO + 35 MHz and the -3 dBm LO
-through the worst-case balun. Two records of 600 ns are taken, with tones of
--45 and -35 dBm each, at a reltol of 1e-5 and a vntol of 1e-8. Every 5 MHz
-line up to 200 MHz is fitted over the last 400 ns with a linear drift term,
-after the record is averaged over one LO period. The average removes the LO, which linear interpolation would
-otherwise spread into the 20 MHz line. IIP2 and IIP3 are the mean of the two
-levels' values, and a run fails when IM2 grows more than 0.3 dB/dB away from
-2 dB/dB, or either IM3 product more than 0.3 dB/dB away from 3 dB/dB.
+through the worst-case balun. An 80 ns run with the LO alone first measures
+the LO-on averages of the two mixer outputs, and both records then start
+from an operating point with the mixer outputs held at those levels, so the
+AC-coupled buffer starts as after a long LO run. Two records of 600 ns are
+taken, with tones of -40 and -30 dBm each, at a reltol of 1e-5 and a vntol of
+1e-8. Level b runs in a second ngspice from a copy of the deck with the same
+seed. Every 5 MHz line up to 200 MHz is fitted over the last 400 ns with a
+linear drift term, after the record is averaged over one LO period. The
+average removes the LO, which linear interpolation would otherwise spread
+into the 20 MHz line. IIP2 and IIP3 are the mean of the two levels' values,
+and a run fails when IM2 grows more than 0.3 dB/dB away from 2 dB/dB, or
+either IM3 product more than 0.3 dB/dB away from 3 dB/dB.
 
 The tones rise under a 150 ns raised-cosine envelope. Switched on at once,
 they left a differential offset of 5 mV in the AC-coupled buffer (-30 dBm,
@@ -46,20 +51,17 @@ tt), which decayed with a time constant near 0.4 us and read a false 20 MHz
 line up to 3 dB high at 600 ns. This is the floor of the short records of the
 design review.
 
-The numerical floor was read with one tone only (tt, 2.0 GHz), where no
-product of any order lands at 20 MHz. The 20 MHz line then stood -113 dBc
-under the IF tone at -40 dBm and -100 dBc at -30 dBm, which alone would read
-an IIP2 of +73 and +70 dBm.
-
-One run takes 2.5 CPU minutes at 2.0 GHz and 5 CPU minutes at 3.7 GHz (tt,
-both levels).
+The floor was read with one tone only, where no product of any order lands
+at 20 MHz. At slow_hot and 2.0 GHz with settled records the 20 MHz line
+stood 105 dB under the IF tone at -45 and -35 dBm (a floor that grows with
+the tone), which alone would read an IIP2 of +60 and +70 dBm.
 
 3 Nominal figures
 =================
 
 The tables of this section and of section 5 were run with -40 and -30 dBm
-tones, the sign-off tolerances and the schematic core, before the tone levels
-and tolerances above were set. The figures of the present bench on the
+tones, the sign-off tolerances and the schematic core, before the records
+were settled and before the tolerances above were set. The figures of the present bench on the
 extracted core are in the README. The table gives the twotone figures without
 mismatch (schematic, estimated wire loads). The gain is the high-range conversion gain at -40 dBm a tone.
 Runs whose IM2 slope lies outside 1.7 to 2.3 dB/dB fail, and the table then

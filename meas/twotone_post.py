@@ -16,6 +16,7 @@ POINTS = 16384
 GATE_WINDOW = 200e-9
 IM2 = 20e6
 TONES = (15e6, 35e6)
+OP_TOLERANCE = 1e-6
 IM3 = (5e6, 55e6)
 
 
@@ -92,17 +93,13 @@ def level(pin, lines):
 
 
 def two_tone(values, records):
+    """Intercepts at IFP/IFN and at the mixer output.
+
+    The mixer-output, common-mode and gain figures are printed first, so a run
+    that then fails a slope check still leaves them in its log.
+    """
     pins = [values["ptone_a_dbm"], values["ptone_b_dbm"]]
     emf = {name: 2 * np.sqrt(2 * 50.0 * 1e-3 * 10 ** (pin / 10)) for name, pin in zip("ab", pins)}
-    output = twotone.extrapolate([level(pin, record["output"]) for pin, record in zip(pins, records)])
-    figure("iip2_dbm", output["iip2"], 2)
-    figure("iip3_dbm", output["iip3"], 2)
-    figure("im2_slope", output["im2_slope"], 3)
-    figure("im3_slope", float(np.mean(output["im3_slopes"])), 3)
-    figure("fundamental_slope", output["fundamental_slope"], 3)
-    for name, iip2_value, iip3_value in zip("ab", output["iip2_levels"], output["iip3_levels"]):
-        figure(f"iip2_{name}_dbm", iip2_value, 2)
-        figure(f"iip3_{name}_dbm", iip3_value, 2)
 
     # differential IM2 at the mixer output, on its own slope
     mixer_levels = [level(pin, record["mixer"]) for pin, record in zip(pins, records)]
@@ -120,6 +117,17 @@ def two_tone(values, records):
         figure(f"cg_{name}_db", spectrum.db(abs(record["output"][TONES[0]]) / (emf[name] / 2)), 3)
     figure("gate_amp_db", records[0]["gate_amp_db"], 3)
     figure("gate_phase_deg", records[0]["gate_phase_deg"], 3)
+
+    output_levels = [level(pin, record["output"]) for pin, record in zip(pins, records)]
+    for name, item in zip("ab", output_levels):
+        figure(f"iip2_{name}_dbm", twotone.iip2(item["pin"], item["fundamentals"], item["im2"]), 2)
+        figure(f"iip3_{name}_dbm", twotone.iip3(item["pin"], item["fundamentals"], item["im3"]), 2)
+    output = twotone.extrapolate(output_levels)
+    figure("iip2_dbm", output["iip2"], 2)
+    figure("iip3_dbm", output["iip3"], 2)
+    figure("im2_slope", output["im2_slope"], 3)
+    figure("im3_slope", float(np.mean(output["im3_slopes"])), 3)
+    figure("fundamental_slope", output["fundamental_slope"], 3)
 
 
 def one_tone(values, records):
@@ -143,10 +151,25 @@ def common_mode(values, records):
     figure("cm_if_ohm", record["output_cm"] / current, 3)
 
 
+def same_circuit(first, second):
+    """Fail unless both records started from one operating point.
+
+    Level b runs in a second ngspice from a copy of the deck. Its LO-off
+    operating point must equal that of level a, or it ran another draw.
+    """
+    for name in ("mix_off_p", "mix_off_n"):
+        here, there = need(first, name)[0], need(second, name)[0]
+        if abs(here - there) > OP_TOLERANCE:
+            raise RunError(f"{name} is {here:.6g} V for level a and {there:.6g} V for level b, "
+                           "so the two records are not of one circuit")
+
+
 def main():
     folder = run_folder()
     values = parameters(os.path.join(folder, "twotone.par"))
     f_lo, tones, count, stop = need(values, "flo", "tones", "levels", "tstop")
+    if count > 1:
+        same_circuit(values, parameters(os.path.join(folder, "twotone_b.par")))
     records = [record_figures(os.path.join(folder, f"twotone_{name}.raw"), f_lo, stop)
                for name in "ab"[:int(count)]]
     if tones == 2:

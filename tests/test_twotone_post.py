@@ -48,12 +48,15 @@ def columns(pin_dbm, tones=2, floor=0.0):
             0.45 + gate, 0.45 + gate_n]
 
 
-def write_run(folder, tones=2, floor=0.0, levels=(-40.0, -30.0)):
+def write_run(folder, tones=2, floor=0.0, levels=(-40.0, -30.0), op_b=0.612):
     for name, pin in zip("ab", levels):
         write_raw(str(folder / f"twotone_{name}.raw"), NAMES, columns(pin, tones, floor))
     (folder / "twotone.par").write_text(
         f"flo = {F_LO}\ntones = {tones}\nlevels = {len(levels)}\nicm_a = 0\ntstop = {STOP}\n"
-        f"ptone_a_dbm = {levels[0]}\nptone_b_dbm = {levels[-1]}\n")
+        f"ptone_a_dbm = {levels[0]}\nptone_b_dbm = {levels[-1]}\n"
+        "mix_off_p = 0.612\nmix_off_n = 0.611\nmix_on_p = 0.6\nmix_on_n = 0.599\n")
+    if len(levels) > 1:
+        (folder / "twotone_b.par").write_text(f"mix_off_p = {op_b}\nmix_off_n = 0.611\n")
 
 
 def printed(capsys):
@@ -145,6 +148,21 @@ def test_short_record_fails(tmp_path):
 
 def test_two_tone_run_with_one_level_fails(tmp_path, monkeypatch):
     write_run(tmp_path, levels=(-40.0,))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(runfiles.RunError):
+        twotone_post.main()
+
+
+def test_level_b_of_another_circuit_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, op_b=0.615)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(runfiles.RunError, match="not of one circuit"):
+        twotone_post.main()
+
+
+def test_missing_level_b_operating_point_fails(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    os.remove(tmp_path / "twotone_b.par")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(runfiles.RunError):
         twotone_post.main()
