@@ -2,8 +2,9 @@
 # bench_times.py   per-bench run times from a sign-off run folder
 # ==============================================================================
 # Each run's time is taken from its folder: from the deck signoff wrote (run.sp)
-# to the last line of its log (run.log), so it is wall time of one
-# single-threaded ngspice run with the post script. Usage:
+# to the last line of its log (run.log), so it is the wall time of the run with
+# its post script. A deck that starts a second ngspice (twotone_b.sp, with its
+# log) adds that process's time to the CPU total. Usage:
 #   python3 scripts/bench_times.py build/signoff/docmixfe/spec
 
 import collections
@@ -14,6 +15,7 @@ import sys
 def main():
     root = sys.argv[1]
     times = collections.defaultdict(list)
+    extra = collections.defaultdict(float)
     for bench in sorted(os.listdir(root)):
         folder = os.path.join(root, bench)
         if not os.path.isdir(folder):
@@ -23,6 +25,10 @@ def main():
             log = os.path.join(folder, run, "run.log")
             if os.path.exists(deck) and os.path.exists(log):
                 times[bench].append(os.path.getmtime(log) - os.path.getmtime(deck))
+            for name in os.listdir(os.path.join(folder, run)):
+                second = os.path.join(folder, run, name)
+                if name.endswith(".sp") and name != "run.sp" and os.path.exists(second[:-3] + ".log"):
+                    extra[bench] += os.path.getmtime(second[:-3] + ".log") - os.path.getmtime(second)
     if not times:
         raise SystemExit(f"no runs under {root}")
     print("| Bench | Runs | Median (s) | Longest (s) | Total (CPU min) |")
@@ -30,7 +36,8 @@ def main():
     for bench, values in times.items():
         values.sort()
         median = values[len(values) // 2]
-        print(f"| {bench} | {len(values)} | {median:.0f} | {values[-1]:.0f} | {sum(values) / 60:.1f} |")
+        total = (sum(values) + extra[bench]) / 60
+        print(f"| {bench} | {len(values)} | {median:.0f} | {values[-1]:.0f} | {total:.1f} |")
 
 
 if __name__ == "__main__":
