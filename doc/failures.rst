@@ -171,7 +171,8 @@ because the IM2 line at the IF is a few microvolts against the default 1 uV
 vntol. That let tt at 3.7 GHz pass (slope 1.88 where it read 1.38) and
 doubled the run time. slow_hot at 2.0 GHz still fails with slope 1.3 to 1.6,
 and a 1.2 us record there read slope 3.1 (+47.5 dBm), so at that point the
-square-law product is below what the bench resolves. Still open.
+square-law product is below what the bench resolves. Section 11 gives the
+cause and the fix.
 
 In the first clean-clone run of CI the four 3.7 GHz twotone runs took more
 than the bench's 15 minutes, because a mismatch record ran beside it on the
@@ -215,6 +216,9 @@ With the records settled, slow_hot at 2.0 GHz still failed at -45/-35 dBm
 (slope 2.49), because its IM2 at -45 dBm (0.6 uV at the mixer output) sits
 at the floor of a reltol of 1e-5. At 3e-6 the same point read +41.4 dBm with
 slope 1.94, and at -40/-30 dBm with 1e-5 it read +41.8 dBm with slope 1.98.
+The -40/-30 dBm levels failed again at fast_cold and 3.7 GHz, where the IF
+compressed (IM2 slope 1.40), so the tones stay at -45/-35 dBm and level a
+alone takes the reltol of 3e-6.
 
 Both records at the tight tolerances made a 3.7 GHz run take 30 minutes,
 the bench's limit, so level b now runs in a second ngspice, started by the

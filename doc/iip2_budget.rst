@@ -36,9 +36,13 @@ through the worst-case balun. An 80 ns run with the LO alone first measures
 the LO-on averages of the two mixer outputs, and both records then start
 from an operating point with the mixer outputs held at those levels, so the
 AC-coupled buffer starts as after a long LO run. Two records of 600 ns are
-taken, with tones of -40 and -30 dBm each, at a reltol of 1e-5 and a vntol of
-1e-8. Level b runs in a second ngspice from a copy of the deck with the same
-seed. Every 5 MHz line up to 200 MHz is fitted over the last 400 ns with a
+taken, with tones of -45 and -35 dBm each. Level a (-45 dBm) runs at a
+reltol of 3e-6 and level b (-35 dBm) at 1e-5, both at a vntol of 1e-8,
+because the 20 MHz line of level a is 20 dB lower. Level b runs in a second
+ngspice from a copy of the deck with the same seed. Tones of -40 and -30 dBm
+compressed the IF at fast_cold and 3.7 GHz (34 dB of gain), where IM2 grew
+1.40 dB/dB; at -45 and -35 dBm with both levels at 1e-5, slow_hot at 2.0 GHz
+grew 2.49 dB/dB, a floor under level a, which the tighter reltol removes. Every 5 MHz line up to 200 MHz is fitted over the last 400 ns with a
 linear drift term, after the record is averaged over one LO period. The
 average removes the LO, which linear interpolation would otherwise spread
 into the 20 MHz line. IIP2 and IIP3 are the mean of the two levels' values,
