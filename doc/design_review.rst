@@ -193,9 +193,12 @@ Figures are from the schematic unless the row says extracted.
      - Quad at 24u/0.3u (eight fingers a device) with its VGQ replica to
        match, which cuts the current-factor and threshold spread by a third.
        The contributors were measured apart (doc/iip2_budget.rst).
-     - twotone rows iip2_nominal at every corner and both band edges;
-       ``make iip2-draws`` recorded in the README; iip2_yield through the
-       model comes with the model.
+     - twotone rows iip2_nominal at every corner and both band edges (met
+       at all eight points in a ``signoff sim`` of each corner; in CI the
+       3.7 GHz runs pass the 30-minute run limit, so the row is on the
+       pending list); ``make iip2-draws`` recorded in the README (2.0 GHz
+       aim met, 3.7 GHz not finished); iip2_yield through the model comes
+       with the model.
    * - DR16
      - ss transistors with bcs passives at 1.08 V and -40 C read 19.1 dB at
        2.0 GHz; the high-range gain spread 19.1 to 40.4 dB.

@@ -225,3 +225,23 @@ the bench's limit, so level b now runs in a second ngspice, started by the
 deck from a copy of itself that differs only in the level and the hold
 values. It carries the same seed, and the post script fails the run unless
 both records start from one LO-off operating point.
+
+12 Two-tone run time past the run limit
+=======================================
+
+On an 8-core machine with 2.0 GHz Xeon cores the 3.7 GHz twotone runs do not
+finish within the bench's 30 minutes, which is the most a sign-off run may
+take. Five slow_cold draws side by side were stopped at 30 minutes with level
+b just done and level a still running. A 60 ns trial of level b at slow_cold
+and 3.7 GHz took 137 s of one core at a reltol of 1e-5 and 185 s at 3e-6, so a
+600 ns record takes about 23 and 31 minutes alone; 2.0 GHz runs take about
+15 minutes. The step is set by the truncation-error control, about 3 ps at
+1e-5 with 27 % of the steps rejected. The matrix solution is not where the
+time goes: KLU in place of the default solver saved 4 %. maxord 3 to 6 and a
+vntol of 1e-7 or 1e-6 in place of 1e-8 left the step count unchanged. Raising trtol so that the
+truncation control matched a reltol of 1e-4, while Newton kept the tight
+reltol, ran a 2.0 GHz point in 4.5 minutes but failed the IM2 slope at
+slow_hot 2.0 GHz (1.52), fast_cold 3.7 GHz (1.48) and tt 3.7 GHz (1.18), so the
+floor under the IM2 line is the truncation error, and that change was not
+kept. Still open: the 3.7 GHz records need a cheaper form before the row can
+run in CI.

@@ -54,9 +54,11 @@ The IP has the following ports.
 ## 3 Results
 
 The figures below come from one sign-off run, `make test` (`signoff run` of every configuration in
-`signoff/`) in a clean clone of commit 3dfec0d with `.ci/run` (signoff 1.6c). The mixer core is the
-extracted layout (Magic, capacitance only) inside the whole circuit in every conv, lo_leak and twotone
-run; every other block is a schematic on transistors with estimated wire loads. No model exists yet.
+`signoff/`) in a clean clone of commit fba094a with `.ci/run` (signoff 1.6c), on an 8-core machine
+with 2.0 GHz Xeon cores. Every row's figure is the same to the last digit as in the sign-off of commit
+3dfec0d, which the circuits have not changed since. The mixer core is the extracted layout (Magic,
+capacitance only) inside the whole circuit in every conv, lo_leak and twotone run; every other block
+is a schematic on transistors with estimated wire loads. No model exists yet.
 The first table gives the worst case of each row.
 
 | Row            | Specification        | Worst                 | Where                              | View                    | Status          |
@@ -75,7 +77,7 @@ The first table gives the worst case of each row.
 | startup_buffer | at most 2 us         | 0.26 us               | slow_hot                           | extracted core in chain | met             |
 | startup_cm     | at most 2 us         | 0 us                  | settled by the end of the ramp     | extracted core in chain | met             |
 | cg_hi (project row, ss 1.08 V -40 C bcs) | at least 21 dB | 22.43 dB  | 2.0 GHz (25.17 at 3.7)             | extracted core in chain | met             |
-| iip2_nominal (project row) | at least +28 dBm | +30.1 dBm | slow_cold, 3.7 GHz; 5 points measured                  | extracted core in chain | pending: 3 of 8 points give no figure |
+| iip2_nominal (project row) | at least +28 dBm | no figure in CI | all 8 runs stopped at the 30-minute run limit; +29.76 dBm at slow_cold, 3.7 GHz in an earlier signoff sim (section 3.2) | extracted core in chain | pending |
 | iip2_yield     | 95 % of draws        | not measured          | needs the model                    |                         | pending         |
 | model_cg_hi, model_cg_lo | at most 1 dB | not measured         | needs the model                    |                         | pending         |
 | nf_dsb (stretch) | at most 5 dB       | 13.84 dB (estimate)   | tt, held-phase .noise              | extracted core in chain | missed, stretch |
@@ -131,69 +133,67 @@ spans 22.43 to 32.62 dB at 2.0 GHz (10.2 dB) and 22.48 to 33.82 dB at 3.7 GHz (1
 ### 3.2 IIP2 on transistors
 
 The twotone bench drives the whole circuit in the high range with tones at f_LO + 15 and f_LO + 35
-MHz through 50 ohm, at -45 and -35 dBm a tone, records 600 ns at each level, averages each record over
-one LO period and fits every 5 MHz line up to 200 MHz over the last 400 ns with a linear drift term.
-IIP2 and IIP3 are extrapolated from both levels, and a run whose IM2 slope is more than 0.3 dB/dB off
-2 dB/dB, or whose IM3 slope is more than 0.3 dB/dB off 3 dB/dB, fails. With one tone only (tt,
-2.0 GHz, -40 dBm) the 20 MHz line stood at -113 dBc, the numerical floor, worth +73 dBm.
+MHz through 50 ohm, at -45 and -35 dBm a tone. An 80 ns run with the LO alone first measures the
+LO-on averages of the two mixer outputs, and both records start from an operating point with the
+mixer outputs held there, so the AC-coupled buffer starts as after a long LO run. Each level records
+600 ns, level a (-45 dBm) at a reltol of 3e-6 and level b (-35 dBm) at 1e-5, both at a vntol of
+1e-8; level b runs in a second ngspice beside the first, from a copy of the deck with the same seed.
+Each record is averaged over one LO period, and every 5 MHz line up to 200 MHz is fitted over the last
+400 ns with a linear drift term. IIP2 and IIP3 are extrapolated from both levels, and a run whose IM2
+slope is more than 0.3 dB/dB off 2 dB/dB, or whose IM3 slope is more than 0.3 dB/dB off 3 dB/dB,
+fails. With one tone only, at slow_hot and 2.0 GHz, the 20 MHz line stood 105 dB under the IF tone at
+both levels (a `signoff sim` of twotone with `tones=1` on the bench of commit e562c83), a numerical
+floor worth +60 and +70 dBm.
 
-The table gives the iip2_nominal row of the run above (extracted core).
+**Run time.** On this machine (8 cores at 2.0 GHz) the 3.7 GHz runs do not finish within the
+bench's 30 minutes, the most a sign-off run may take: a 60 ns trial of level b at slow_cold took
+137 s of one core at 1e-5 and 185 s at 3e-6, so a 3.7 GHz record takes about 23 and 31 minutes
+alone, and a 2.0 GHz run about 15 minutes. In CI the eight runs put 16 processes on the eight cores.
+The iip2_nominal row therefore stays on the pending list, and `doc/failures.rst` (section 12) gives
+what was tried.
 
-| Corner | frf | IIP2 (dBm) | IM2 slope | IIP3 (dBm) | IM3 slope | mixer-output IIP2 (dBm) | gain at -45 dBm (dB) | quad gates (dB, deg) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 2.0 GHz | +41.8 | 1.79 | -11.4 | 3.05 | +41.3 | 30.1 | -1.17, -4.2 |
-| tt | 3.7 GHz | +36.3 | 1.81 | -10.6 | 3.07 | +35.4 | 29.3 | -1.59, -7.1 |
-| slow_hot | 2.0 GHz | fails: IM2 grows 1.31 dB/dB | | | | | | |
-| slow_hot | 3.7 GHz | fails: IM2 grows 1.37 dB/dB | | | | | | |
-| slow_cold | 2.0 GHz | +34.0 | 2.02 | -10.6 | 2.93 | +34.2 | 27.7 | -1.57, -5.3 |
-| slow_cold | 3.7 GHz | +30.1 | 1.71 | -10.1 | 3.03 | +31.0 | 27.7 | -2.01, -9.1 |
-| fast_cold | 2.0 GHz | +39.0 | 1.82 | -12.0 | 2.91 | +39.6 | 31.4 | -0.99, -2.3 |
-| fast_cold | 3.7 GHz | fails: IM2 grows 1.64 dB/dB | | | | | | |
+The table gives the eight nominal points from one `signoff sim signoff/docmixfe.toml twotone` at each
+corner on the bench of commit e562c83 (the present bench), run on the machine of the earlier work,
+where a 3.7 GHz run took 19 to 22 minutes; its records were not kept. The slow_cold 2.0 GHz point was
+run again here (`make iip2-draws`, nominal point) and read +34.05 dBm with slope 1.98 again.
+Extracted core in the chain, schematic elsewhere, no mismatch.
 
-Three points have no figure, because their runs fail the slope check: at slow_hot at both band edges
-and at fast_cold at 3.7 GHz the 20 MHz line grows only 1.3 to 1.6 dB/dB between the two levels, a
-floor under the product that the 600 ns records do not resolve (a 1.2 us record at slow_hot and
-2.0 GHz read a slope of 3.1 at +47.5 dBm). The row stands on the pending list. Every point that has
-a figure is at +30.1 dBm or better.
+| Corner | IIP2 at 2.0 GHz (dBm), IM2 slope | IIP2 at 3.7 GHz (dBm), IM2 slope |
+|---|---|---|
+| tt | +40.60, 1.87 | +34.68, 1.93 |
+| slow_hot | +41.13, 2.00 | +34.43, 1.99 |
+| slow_cold | +34.05, 1.98 | +29.76, 1.94 |
+| fast_cold | +38.75, 1.92 | +32.68, 1.82 (IM3 slope 3.17, IIP3 -14.2 dBm) |
 
-`make iip2-draws` runs 20 fixed-seed mismatch draws (seed 1) at slow_cold, the corner with the lowest
-nominal figure, at both band edges. It ran the 2.0 GHz draws (extracted core); the 20 draws at 3.7 GHz
-were not run in the time this record had, and stay on the pending list. Six of the twenty runs pass
-the bench's own slope checks, at +33.5 to +42.5 dBm. Fourteen fail them, three on the IM2 slope and
-eleven on the IM3 slope, so signoff gives them no figure. The table also gives, for every draw, the
-IIP2 read from the same two records with the post script's own fits but without the IM3 check
-(`meas/twotone_post.py` functions run on the records afterwards), and the IIP2 at the mixer output.
+Every point is at +28 dBm or better; the lowest is slow_cold at 3.7 GHz, +29.76 dBm.
 
-| Draw (sample) | twotone verdict                      | IIP2 at IFP/IFN (dBm), IM2 slope | IIP2 at the mixer output (dBm), IM2 slope |
-|---------------|--------------------------------------|----------------------------------|-------------------------------------------|
-| 10001         | fails, IM3 slope 2.13                | +30.1, 2.16                      | +30.5, 1.90                               |
-| 10002         | fails, IM2 slope 1.68                | +32.3, 1.68                      | +36.6, 2.18                               |
-| 10003         | +33.5                                | +33.5, 1.92                      | +34.2, 1.90                               |
-| 10004         | fails, IM2 slope 1.28                | +45.2, 1.28                      | +48.9, 1.81                               |
-| 10005         | +41.2                                | +41.2, 1.96                      | +33.7, 2.05                               |
-| 10006         | +42.1                                | +42.1, 1.83                      | +38.1, 1.72                               |
-| 10007         | fails, IM3 slope 2.12                | +28.7, 2.07                      | +31.1, 1.83                               |
-| 10008         | fails, IM3 slope 2.66                | +33.3, 1.74                      | +43.4, 1.97                               |
-| 10009         | +35.2                                | +35.2, 2.10                      | +30.4, 1.97                               |
-| 10010         | +39.1                                | +39.1, 1.91                      | +32.6, 1.89                               |
-| 10011         | fails, IM3 slope 2.68                | +36.1, 1.99                      | +32.7, 1.88                               |
-| 10012         | fails, IM3 slope 2.67                | +37.8, 2.05                      | +33.0, 1.89                               |
-| 10013         | fails, IM3 slope 2.68                | +26.1, 2.00                      | +33.1, 1.99                               |
-| 10014         | fails, IM3 slope 2.64                | +30.4, 1.98                      | +35.2, 1.85                               |
-| 10015         | fails, IM2 slope 2.37                | +49.6, 2.37                      | +34.3, 1.88                               |
-| 10016         | fails, IM3 slope 2.54                | +34.1, 2.15                      | +30.4, 1.95                               |
-| 10017         | fails, IM3 slope 1.86                | +38.4, 2.25                      | +34.1, 1.61                               |
-| 10018         | +42.5                                | +42.5, 1.89                      | +36.9, 1.84                               |
-| 10019         | fails, IM3 slope 2.46                | +28.4, 1.94                      | +31.7, 1.81                               |
-| 10020         | fails, IM3 slope 2.34                | +29.1, 1.96                      | +33.6, 1.72                               |
+In the CI run above all eight twotone runs were stopped at the 30-minute run limit: with 16
+processes on the eight cores not even the 2.0 GHz runs finished, so the row gives no figure there.
 
-Read without the IM3 check, no draw is under +25 dBm (the lowest is +26.1 dBm) and the median is
-+34.7 dBm, against the aim of at most one draw under +25 dBm and a median of +30 dBm or better. That
-aim is not met as the bench judges it, because most runs fail its checks. The failures come from the
-buffer: the LO switches on at t = 0, the quad mismatch moves the mixer output's differential level
-by a few millivolts, and the AC-coupled buffer (0.4 us) has not settled from it in a 600 ns record,
-so the weak IM2 and IM3 lines at IFP/IFN move between the two levels. The mixer-output IIP2 is
-+30.4 dBm or better in every draw.
+`make iip2-draws` runs 20 fixed-seed mismatch draws (seed 1, samples 10001 to 10020) at slow_cold,
+the corner with the lowest nominal figure, at both band edges. At 2.0 GHz the figures come from that
+command on commit e562c83, whose records were not kept; the nominal point and draws 10001 and
+10002 were run again here on commit dd49f9f and read the same to 0.01 dB (10001: +29.09 dBm, IM2 slope
+1.95, mixer output +30.60 dBm; 10002: +32.97 dBm, 2.02, +34.68 dBm). Every draw passed both slope
+checks.
+
+| Draws (2.0 GHz) | IIP2 at IFP/IFN (dBm) |
+|---|---|
+| 10001 to 10005 | +29.09, +32.97, +33.21, +51.15, +41.84 |
+| 10006 to 10010 | +41.75, +28.23, +33.98, +34.38, +37.90 |
+| 10011 to 10015 | +35.60, +36.55, +26.10, +30.27, +46.14 |
+| 10016 to 10020 | +33.79, +36.52, +43.03, +28.22, +28.72 |
+
+No draw is under +25 dBm (the lowest is +26.10 dBm) and the median is +34.18 dBm, so the aim at
+2.0 GHz (at most one draw under +25 dBm, a median of +30 dBm or better) is met. At 3.7 GHz the draws
+were run here with `signoff sim signoff/docmixfe.toml twotone --corner slow_cold --samples 20 --seed 1
+-j 5 --at frf=3.7e9`, and the first five runs were stopped at the 30-minute limit with level a
+unfinished, so this machine gives no 3.7 GHz figure. The earlier run gave three before it ended:
+10001 +26.10, 10002 +30.53 and 10003 +28.90 dBm, against the nominal +29.76 dBm, so the median aim
+at 3.7 GHz is likely missed. The likely cause is the RF imbalance at the quad gates, 2.0 dB and 9
+degrees at slow_cold and 3.7 GHz in the twotone run of the sign-off of commit 3dfec0d, from the S2D's
+tail capacitance with the worst-case balun; the
+S2D tail is the next change. Both items stand on the pending list.
 
 The contributors were measured apart, and `doc/iip2_budget.rst` holds the budget by contributor with
 the run of each figure.
@@ -286,22 +286,25 @@ packages and calls `make test`; it fails unless every sign-off ends in PASS or O
 
 Every bench is a plain ngspice deck in `bench/`, fed through a real source impedance and loaded by the
 next stage. Transient figures come from coherent FFTs and least-squares tone fits in `meas/` (Python).
-The table gives the time of each bench run of the docmixfe sign-off above (`make times`).
+The table gives the time of each bench run of the docmixfe sign-off above (`make times`, which is
+`scripts/bench_times.py`).
 
 | Bench | Runs | Median (s) | Longest (s) | Total (CPU min) |
 |-------|------|------------|-------------|-----------------|
-| cmfb_loop | 4 | 57 | 58 | 3.7 |
-| conv | 48 | 134 | 315 | 101.4 |
-| lo_leak | 48 | 59 | 79 | 39.9 |
-| noise | 1 | 47 | 47 | 0.8 |
-| s11 | 4 | 1 | 1 | 0.1 |
-| startup | 4 | 2 | 2 | 0.2 |
-| twotone | 8 | 939 | 1088 | 98.1 |
+| cmfb_loop | 4 | 96 | 97 | 6.2 |
+| conv | 48 | 284 | 912 | 247.7 |
+| lo_leak | 48 | 110 | 159 | 76.2 |
+| noise | 1 | 119 | 119 | 2.0 |
+| s11 | 4 | 2 | 3 | 0.1 |
+| startup | 4 | 5 | 5 | 0.3 |
+| twotone | 8 | 1800, stopped | 1800, stopped | about 480 (two processes a run) |
 
-Each time is the wall time of one single-threaded ngspice run with its post script. These times come from the second clean-clone run, with nothing else running on the eight cores. The
-spec check of docmixfe took 2221 s, set by the four 3.7 GHz twotone runs, which start last and
-take 16 to 18 minutes each with the tightened tolerances. The whole .ci/run took about 45 minutes,
-against the 30 minute aim; the item stands on the pending list.
+Each time is the wall time of one ngspice run with its post script, with the other sign-offs running
+beside it. The twotone row is read off the run folders by hand, because a stopped run's log ends
+early and the script reads it as a 1 to 2 minute run; every twotone run was stopped at 30 minutes,
+and each runs two processes. The spec check of docmixfe took 4394 s and the whole .ci/run 73
+minutes, against the 30 minute aim; the item stands on the pending list. This machine runs conv
+about twice as slowly as the one of the sign-off of commit 3dfec0d (median 284 s against 134 s).
 Mismatch runs of conv skip the low range, because the gain step is not a mismatch row.
 
 ## 8 Open items
