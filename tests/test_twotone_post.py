@@ -119,11 +119,13 @@ def test_single_tone_floor(tmp_path, monkeypatch, capsys):
     assert values["floor_iip2_a_dbm"] > 80
 
 
-def test_missing_record_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name, error", [("twotone_b.raw", rawfile.RawFileError),
+                                         ("twotone_b.par", runfiles.RunError)])
+def test_missing_file_of_level_b_fails(tmp_path, monkeypatch, name, error):
     write_run(tmp_path)
-    os.remove(tmp_path / "twotone_b.raw")
+    os.remove(tmp_path / name)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(rawfile.RawFileError):
+    with pytest.raises(error):
         twotone_post.main()
 
 
@@ -157,12 +159,4 @@ def test_level_b_of_another_circuit_fails(tmp_path, monkeypatch):
     write_run(tmp_path, op_b=0.615)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(runfiles.RunError, match="not of one circuit"):
-        twotone_post.main()
-
-
-def test_missing_level_b_operating_point_fails(tmp_path, monkeypatch):
-    write_run(tmp_path)
-    os.remove(tmp_path / "twotone_b.par")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(runfiles.RunError):
         twotone_post.main()
