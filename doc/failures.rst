@@ -243,5 +243,10 @@ truncation control matched a reltol of 1e-4, while Newton kept the tight
 reltol, ran a 2.0 GHz point in 4.5 minutes but failed the IM2 slope at
 slow_hot 2.0 GHz (1.52), fast_cold 3.7 GHz (1.48) and tt 3.7 GHz (1.18), so the
 floor under the IM2 line is the truncation error, and that change was not
-kept. Still open: the 3.7 GHz records need a cheaper form before the row can
-run in CI.
+kept. With level a at a reltol of 1e-5 as well (``--at tol_rel_a=1e-5``),
+three 3.7 GHz points side by side on the same machine (six processes) passed
+their slope checks in 24 to 26 minutes: slow_cold +29.56 dBm (IM2 slope 1.90),
+tt +34.66 dBm (1.93) and fast_cold +32.64 dBm (1.81), within 0.2 dB of the
+figures at 3e-6, whose floor only the slow_hot 2.0 GHz point needs. That fits
+the run limit alone but not with 16 processes on the cores in CI. Still open:
+the 3.7 GHz records need a cheaper form before the row can run in CI.
