@@ -151,8 +151,8 @@ bench's 30 minutes, the most a sign-off run may take: a 60 ns trial of level b a
 alone, and a 2.0 GHz run about 15 minutes. In CI the eight runs put 16 processes on the eight cores.
 The iip2_nominal row therefore stays on the pending list, and `doc/failures.rst` (section 12) gives
 what was tried. With level a at a reltol of 1e-5 too (`signoff sim signoff/docmixfe.toml twotone
---corner C --samples 0 --at frf=3.7e9 --at tol_rel_a=1e-5`, three corners side by side on commit
-28c292e), the 3.7 GHz runs finished in 24 to 26 minutes and read slow_cold +29.56 dBm (IM2 slope
+--corner C --samples 0 --at frf=3.7e9 --at tol_rel_a=1e-5`, three corners side by side on the bench of
+commit fba094a), the 3.7 GHz runs finished in 24 to 26 minutes and read slow_cold +29.56 dBm (IM2 slope
 1.90), tt +34.66 dBm (1.93) and fast_cold +32.64 dBm (1.81), within 0.2 dB of the table below.
 
 The table gives the eight nominal points from one `signoff sim signoff/docmixfe.toml twotone` at each
