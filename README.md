@@ -193,10 +193,10 @@ were run here with `signoff sim signoff/docmixfe.toml twotone --corner slow_cold
 -j 5 --at frf=3.7e9`, and the first five runs were stopped at the 30-minute limit with level a
 unfinished, so this machine gives no 3.7 GHz figure. The earlier run gave three before it ended:
 10001 +26.10, 10002 +30.53 and 10003 +28.90 dBm, against the nominal +29.76 dBm, so the median aim
-at 3.7 GHz is likely missed. The likely cause is the RF imbalance at the quad gates, 2.0 dB and 9
-degrees at slow_cold and 3.7 GHz in the twotone run of the sign-off of commit 3dfec0d, from the S2D's
-tail capacitance with the worst-case balun; the
-S2D tail is the next change. Both items stand on the pending list.
+at 3.7 GHz is likely missed. The suspected cause is the RF imbalance at the quad gates, 2.01 dB and
+-9.1 degrees at slow_cold and 3.7 GHz (the 1e-5 run above), against 1.57 dB and -5.3 degrees at
+2.0 GHz; the S2D's tail capacitance is the suspected source, which has not been run apart. Both items
+stand on the pending list.
 
 The contributors were measured apart, and `doc/iip2_budget.rst` holds the budget by contributor with
 the run of each figure.
