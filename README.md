@@ -189,11 +189,29 @@ checks.
 
 No draw is under +25 dBm (the lowest is +26.10 dBm) and the median is +34.18 dBm, so the aim at
 2.0 GHz (at most one draw under +25 dBm, a median of +30 dBm or better) is met. At 3.7 GHz the draws
-were run here with `signoff sim signoff/docmixfe.toml twotone --corner slow_cold --samples 20 --seed 1
--j 5 --at frf=3.7e9`, and the first five runs were stopped at the 30-minute limit with level a
-unfinished, so this machine gives no 3.7 GHz figure. The earlier run gave three before it ended:
-10001 +26.10, 10002 +30.53 and 10003 +28.90 dBm, against the nominal +29.76 dBm, so the median aim
-at 3.7 GHz is likely missed. The suspected cause is the RF imbalance at the quad gates, 2.01 dB and
+were first run here with `signoff sim signoff/docmixfe.toml twotone --corner slow_cold --samples 20
+--seed 1 -j 5 --at frf=3.7e9`, and the first five runs were stopped at the 30-minute limit with level a
+unfinished. They were then run with level a at a reltol of 1e-5 (the same command with `-j 4 --at
+tol_rel_a=1e-5`, on the bench of commit 992cc2d), which finishes in about 25 minutes; the sim was
+ended by hand after the nominal point and seven draws. Extracted core, slow_cold, 3.7 GHz:
+
+| Draw | IIP2 at IFP/IFN (dBm) | IM2 / IM3 slope | mixer-output IIP2 (dBm) |
+|---|---|---|---|
+| nominal | +29.56 | 1.90 / 3.02 | +30.11 |
+| 10001 | +26.25 | 2.01 / 3.03 | +27.63 |
+| 10002 | +30.69 | 1.97 / 3.00 | +32.57 |
+| 10003 | +28.98 | 1.99 / 3.03 | +29.87 |
+| 10004 | fails, IM2 slope 1.65 (would read +37.4) | | +40.28 |
+| 10005 | +34.72 | 1.81 / 3.03 | +30.57 |
+| 10006 | +32.35 | 1.89 / 3.03 | +31.64 |
+| 10007 | +24.99 | 1.93 / 3.02 | +27.50 |
+| 10008 to 10020 | not run | | |
+
+Draws 10001 to 10003 read within 0.2 dB of an earlier run at a reltol of 3e-6 (+26.10, +30.53,
++28.90 dBm). Draw 10004 has the highest IIP2 of the seven, and its -45 dBm line sits at the floor of
+the looser tolerance. One draw, 10007, is already under +25 dBm, and the median of the six with a
+figure is +29.84 dBm, so the 3.7 GHz aim (at most one under +25 dBm, median +30 dBm or better) is not
+met on what was run. The suspected cause is the RF imbalance at the quad gates, 2.01 dB and
 -9.1 degrees at slow_cold and 3.7 GHz (the 1e-5 run above), against 1.57 dB and -5.3 degrees at
 2.0 GHz; the S2D's tail capacitance is the suspected source, which has not been run apart. Both items
 stand on the pending list.
