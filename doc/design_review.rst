@@ -197,7 +197,7 @@ Figures are from the schematic unless the row says extracted.
        at all eight points in a ``signoff sim`` of each corner; in CI the
        3.7 GHz runs pass the 30-minute run limit, so the row is on the
        pending list); ``make iip2-draws`` recorded in the README (2.0 GHz
-       aim met, 3.7 GHz not finished); iip2_yield through the model comes
+       aim met; 3.7 GHz seven draws, aim not met); iip2_yield through the model comes
        with the model.
    * - DR16
      - ss transistors with bcs passives at 1.08 V and -40 C read 19.1 dB at
