@@ -111,9 +111,11 @@ noise analysis.
 
 `make crossings` runs each block's shortest bench once, outside CI, at the four crossings of the
 corner ranges (configuration `crossings/crossings.toml`, extracted core, schematic elsewhere). The
-table gives its figures (2.0 / 3.7 GHz where the bench has a frequency). cg_hi at ss, 1.08 V, -40 C
-with bcs passives is also a project row in CI (`signoff/crossing_ss_bcs.toml`, 21 dB at both band
-edges), which read 22.43 / 25.17 dB in the run above.
+table gives its figures (2.0 / 3.7 GHz where the bench has a frequency) from the `make crossings`
+run made for the landing of commit 3dfec0d; it was not run again, as no circuit has changed since.
+cg_hi at ss, 1.08 V, -40 C with bcs passives is also a project row in CI
+(`signoff/crossing_ss_bcs.toml`, 21 dB at both band edges), which read 22.43 / 25.17 dB in the run
+above, the same as in the table.
 
 | Figure                      | ff 1.08 V 85 C bcs | ss 1.08 V -40 C bcs | ff 1.32 V -40 C wcs | ss 1.32 V 85 C wcs |
 |-----------------------------|--------------------|---------------------|---------------------|--------------------|
