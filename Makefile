@@ -46,8 +46,12 @@ signoff:
 
 # ---- drawn mixer core --------------------------------------------------------
 # signoff builds nothing, so the GDS is written before every sign-off run.
+# The front end simulates the core with its fingers joined, one PSP instance a
+# device, which cuts the transient benches' time by about a third.
 layout:
 	$(PYTHON) layout/mixer_core.py build/layout/mixer.gds
+	signoff extract signoff/mixer_core.toml mixer --to build/layout/magic
+	$(PYTHON) layout/merge_fingers.py build/layout/magic/mixer.spice build/layout/mixer_joined.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/layout/mixer.gds doc/plots/mixer_core_layout.png

@@ -250,3 +250,19 @@ tt +34.66 dBm (1.93) and fast_cold +32.64 dBm (1.81), within 0.2 dB of the
 figures at 3e-6, whose floor only the slow_hot 2.0 GHz point needs. That fits
 the run limit alone but not with 16 processes on the cores in CI. Still open:
 the 3.7 GHz records need a cheaper form before the row can run in CI.
+
+13 Extracted fingers joined as one multi-finger device
+======================================================
+
+Magic extracts the drawn core one finger a device, 64 PSP instances against
+the schematic's eight, and a 60 ns twotone trial at slow_cold and 3.7 GHz took
+70 s against 49 s with the schematic core. The fingers were first joined into
+one device a group with ng set to the finger count and the summed junction
+areas. That read 0.45 dB more high-range gain at tt and 3.7 GHz (29.36 dB
+against 28.90 dB with Magic's netlist), with the S2D gain 0.5 dB up. The kit
+divides the outer fringe capacitance by ng, and a single 24u/0.3u quad device
+with ng = 8 showed 22.7 fF of gate-drain capacitance against 27.0 fF for its
+eight fingers. layout/merge_fingers.py now gives each group m equal to the
+finger count with one finger's width and the mean junction areas, which the
+kit passes to PSP as its multiplier. The same point then reads 28.89 dB, and
+the trial takes 51 s.
