@@ -42,12 +42,15 @@ XMSUK  gm_drain  kick      vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * ---- replica gate bias --------------------------------------------------------
 * The replica tail gets 80 % of its mirror current, so it settles in the knee.
-* XRREP adds about 0.12 V on top, which sets the main tails near 0.25 V at tt.
+* XRREP adds about 0.15 V on top, which sets the main tails near 0.27 V at tt.
+* The last 0.03 V of it keeps the tails off the knee, where their gds spreads
+* less over the corners (0.30 to 0.47 mS against 0.32 to 0.55 mS) for XMD to
+* follow.
 XMREFN pmos_gate vbg       vss vss sg13_lv_nmos w=8u l=1u ng=2  $ 2 units, 67 uA at tt
 XMREFP pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5 $ gm/ID 8.3 at 2 uA/um, L 1 um (gmid pmos tt), 13 uA a finger
 XMFEED bias_gate pmos_gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ 4 of 5 fingers, 54 uA into the replica
 XMREP  bias_gate bias_gate rep_source vss sg13_lv_nmos w=6u l=0.13u ng=2 $ pair finger density, gm/ID 13 at 9 uA/um (gmid nmos tt)
-XRREP  rep_source rep_tail vss rsil w=0.5u l=150u b=0           $ 2.1 kohm, tail margin above the knee
+XRREP  rep_source rep_tail vss rsil w=0.5u l=190u b=0           $ 2.7 kohm, tail margin above the knee
 XMRTAIL rep_tail vbg       vss vss sg13_lv_nmos w=8u l=1u ng=2  $ 2 units
 
 * ---- cascode rail -------------------------------------------------------------
@@ -73,33 +76,50 @@ XCSV   select_vdd  vss      cap_cmim w=26u l=26u
 * ---- pair units ---------------------------------------------------------------
 * Units 2 to 4 repeat unit 1. Unit 1 always feeds the load, and its VDD
 * cascodes are kept, held off, so every unit loads its pair drains alike.
-XMT1   tail1     vbg       vss     vss sg13_lv_nmos w=80u l=1u ng=20     $ 20 units, 0.67 mA at tt
+*
+* Driven from one gate, the pair loses B-side current into the tail's own
+* conductance (0.3 to 0.55 mS for XMT near its knee), which left gp 1.0 to
+* 2.4 dB under gn. XMD feeds the tail from gate_in with about that
+* conductance, so the tail moves at half of gate_in and both drains swing
+* alike. XMD is a scaled pair device, so its gm follows the pair's over the
+* corners. The tail capacitance is left, because a 20 fF feed capacitor that
+* cancelled it cost 0.75 dB of gain and the quad's IM2 follows the amplitude
+* imbalance, not the phase.
+XMT1   tail1     vbg       vss     vss sg13_lv_nmos w=88u l=1u ng=22     $ 22 units, 20 for the pair and 2 for XMD1, 0.69 mA at tt
 XMA1   drain_a1  gate_in   tail1   vss sg13_lv_nmos w=30u l=0.13u ng=10  $ gm/ID 12.8 at 10 uA/um, L 0.13 um (gmid nmos tt), 0.31 mA
 XMB1   drain_b1  gate_ref  tail1   vss sg13_lv_nmos w=30u l=0.13u ng=10  $ matches XMA1
+XMD1   feed1     gate_in   tail1   vss sg13_lv_nmos w=5.4u l=0.13u ng=2  $ 1.8 pair fingers, 57 uA and gm 0.72 mS at tt, sized on the AC balance
+XKD1   vdd       cascode   feed1   vss sg13_lv_nmos w=8u l=0.13u ng=2    $ holds XMD1 at the pair's Vds, so it keeps the pair density
 XKLA1  drain_n   cascode   drain_a1 vss sg13_lv_nmos w=40u l=0.13u ng=10 $ low VGS, so the pair keeps its Vds at ss, -40 C
 XKVA1  vdd       vss       drain_a1 vss sg13_lv_nmos w=40u l=0.13u ng=10 $ held off, loading only
 XKLB1  drain_p   cascode   drain_b1 vss sg13_lv_nmos w=40u l=0.13u ng=10
 XKVB1  vdd       vss       drain_b1 vss sg13_lv_nmos w=40u l=0.13u ng=10
 
-XMT2   tail2     vbg       vss     vss sg13_lv_nmos w=80u l=1u ng=20
+XMT2   tail2     vbg       vss     vss sg13_lv_nmos w=88u l=1u ng=22
 XMA2   drain_a2  gate_in   tail2   vss sg13_lv_nmos w=30u l=0.13u ng=10
 XMB2   drain_b2  gate_ref  tail2   vss sg13_lv_nmos w=30u l=0.13u ng=10
+XMD2   feed2     gate_in   tail2   vss sg13_lv_nmos w=5.4u l=0.13u ng=2
+XKD2   vdd       cascode   feed2   vss sg13_lv_nmos w=8u l=0.13u ng=2
 XKLA2  drain_n   select_load drain_a2 vss sg13_lv_nmos w=40u l=0.13u ng=10
 XKVA2  vdd       select_vdd  drain_a2 vss sg13_lv_nmos w=40u l=0.13u ng=10
 XKLB2  drain_p   select_load drain_b2 vss sg13_lv_nmos w=40u l=0.13u ng=10
 XKVB2  vdd       select_vdd  drain_b2 vss sg13_lv_nmos w=40u l=0.13u ng=10
 
-XMT3   tail3     vbg       vss     vss sg13_lv_nmos w=80u l=1u ng=20
+XMT3   tail3     vbg       vss     vss sg13_lv_nmos w=88u l=1u ng=22
 XMA3   drain_a3  gate_in   tail3   vss sg13_lv_nmos w=30u l=0.13u ng=10
 XMB3   drain_b3  gate_ref  tail3   vss sg13_lv_nmos w=30u l=0.13u ng=10
+XMD3   feed3     gate_in   tail3   vss sg13_lv_nmos w=5.4u l=0.13u ng=2
+XKD3   vdd       cascode   feed3   vss sg13_lv_nmos w=8u l=0.13u ng=2
 XKLA3  drain_n   select_load drain_a3 vss sg13_lv_nmos w=40u l=0.13u ng=10
 XKVA3  vdd       select_vdd  drain_a3 vss sg13_lv_nmos w=40u l=0.13u ng=10
 XKLB3  drain_p   select_load drain_b3 vss sg13_lv_nmos w=40u l=0.13u ng=10
 XKVB3  vdd       select_vdd  drain_b3 vss sg13_lv_nmos w=40u l=0.13u ng=10
 
-XMT4   tail4     vbg       vss     vss sg13_lv_nmos w=80u l=1u ng=20
+XMT4   tail4     vbg       vss     vss sg13_lv_nmos w=88u l=1u ng=22
 XMA4   drain_a4  gate_in   tail4   vss sg13_lv_nmos w=30u l=0.13u ng=10
 XMB4   drain_b4  gate_ref  tail4   vss sg13_lv_nmos w=30u l=0.13u ng=10
+XMD4   feed4     gate_in   tail4   vss sg13_lv_nmos w=5.4u l=0.13u ng=2
+XKD4   vdd       cascode   feed4   vss sg13_lv_nmos w=8u l=0.13u ng=2
 XKLA4  drain_n   select_load drain_a4 vss sg13_lv_nmos w=40u l=0.13u ng=10
 XKVA4  vdd       select_vdd  drain_a4 vss sg13_lv_nmos w=40u l=0.13u ng=10
 XKLB4  drain_p   select_load drain_b4 vss sg13_lv_nmos w=40u l=0.13u ng=10
