@@ -86,7 +86,7 @@ iip2: deps layout
 
 # 20 fixed-seed draws at the worst corner, both band edges. A draw whose post
 # script fails has no figure in values.csv; its log says why.
-IIP2_CORNER ?= slow_cold
+IIP2_CORNER ?= slow_hot
 iip2-draws: deps layout
 	signoff sim $(CONFIG) twotone --corner $(IIP2_CORNER) --samples 20 --seed 1 -j 4 --at frf=2.0e9,3.7e9 --out build/iip2/draws
 

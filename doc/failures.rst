@@ -266,3 +266,23 @@ eight fingers. layout/merge_fingers.py now gives each group m equal to the
 finger count with one finger's width and the mean junction areas, which the
 kit passes to PSP as its multiplier. The same point then reads 28.89 dB, and
 the trial takes 51 s.
+
+14 Quad-gate imbalance from the S2D tail
+========================================
+
+The 3.7 GHz draws at slow_cold missed their aim (one draw under +25 dBm and a
+median near +30 dBm in the first seven), and the nominal IIP2 there was the
+lowest of the eight points at +29.7 dBm. The quad gates were 2.0 dB and 8 to 9
+degrees apart, gp the smaller. An AC testbench of the gate balance
+(s2d_balance) read the same figures as the two-tone records within 0.03 dB.
+With an ideal tail in that bench the amplitude error fell to 0.1 dB, while an
+ideal ground at the B gates and a cancelled A-gate Cgd each moved it by
+0.1 dB or less. The tails sit near their knee at 1.08 V, where an 80u/1u tail
+shows 0.3 to 0.55 mS, against 5.4 mS of pair source transconductance, so the
+B side lost its share of the signal current into the tail. Each unit now has a
+scaled pair device, XMD, from the driven gate into its tail, with a cascode to
+VDD, whose gm stands in for the tail conductance. The worst gate amplitude
+error over the four corners fell from 2.39 to 0.77 dB, and slow_cold at
+3.7 GHz rose from +29.7 to +47.2 dBm. A 20 fF capacitor from the driven gate
+to each tail also cancelled the phase error, but it cost 0.75 dB of gain at
+slow_hot and 3.7 GHz, where cg_hi_mc has the least margin, so it was left out.
