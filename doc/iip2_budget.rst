@@ -315,3 +315,60 @@ The table gives the 20 MHz figures of the cmfb_loop testbench with the
 
 The draws show the mixer-output product tracking the quad, not the common
 mode left at the output, so the loop was left as it is.
+
+7 Quad-gate balance
+===================
+
+The nominal product of section 3 needs no mismatch: the quad squares each
+gate's own voltage, so the 20 MHz current of the gp devices differs from that
+of the gn devices by the gate amplitude imbalance, and the LO balun's 1.5 dB
+makes the two LO sides pass unequal shares of it to IFP and IFN. The
+differential product is therefore proportional to the amplitude imbalance of
+the gates, while a phase error between them moves the RF tones of both gates
+alike and leaves the 20 MHz product unchanged.
+
+The S2D pairs are driven from one gate, and the tails near their knee at
+1.08 V conduct 0.3 to 0.55 mS, so the B side lost part of its signal current
+into the tail. Each unit now feeds its tail from the driven gate through XMD,
+a scaled pair device with a cascode to VDD, whose gm stands in for the tail
+conductance. The table gives the gate balance from the s2d_balance testbench
+(`signoff sim signoff/docmixfe.toml s2d_balance --samples 0`, LO off, high
+range, joined extracted core, commit b53826e), as amplitude of gp over gn and
+phase away from opposition. Before the change the same testbench read the
+two-tone figures within 0.03 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.0 GHz before (dB, deg)
+     - 2.0 GHz now (dB, deg)
+     - 3.7 GHz before (dB, deg)
+     - 3.7 GHz now (dB, deg)
+   * - tt
+     - -1.17, -4.0
+     - +0.29, -3.8
+     - -1.58, -6.6
+     - -0.14, -6.0
+   * - slow_hot
+     - -1.67, -7.2
+     - -0.06, -6.4
+     - -2.39, -11.3
+     - -0.77, -9.7
+   * - slow_cold
+     - -1.58, -5.0
+     - +0.05, -4.3
+     - -2.00, -8.4
+     - -0.36, -6.9
+   * - fast_cold
+     - -0.99, -2.2
+     - +0.39, -2.3
+     - -1.22, -3.8
+     - +0.14, -3.8
+
+The nominal twotone figures rose by 4 to 17 dB and lie at +43.9 to +47.2 dBm
+where the slopes hold (README, section 3.2). At tt and 3.7 GHz the IF product
+grows 3.5 dB/dB between the two levels, a fourth-order product over a
+second-order one that the bench no longer reads. The draws are now set by
+mismatch, so they run at slow_hot, the corner of the specification's mismatch
+runs.

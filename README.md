@@ -110,27 +110,29 @@ noise analysis.
 ### 3.1 Corner crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, at the four crossings of the
-corner ranges (configuration `crossings/crossings.toml`, extracted core, schematic elsewhere). The
-table gives its figures (2.0 / 3.7 GHz where the bench has a frequency) from the `make crossings`
-run made for the landing of commit 3dfec0d; it was not run again, as no circuit has changed since.
-cg_hi at ss, 1.08 V, -40 C with bcs passives is also a project row in CI
-(`signoff/crossing_ss_bcs.toml`, 21 dB at both band edges), which read 22.43 / 25.17 dB in the run
-above, the same as in the table.
+corner ranges (configuration `crossings/crossings.toml`, joined extracted core, schematic elsewhere).
+The table gives its figures (2.0 / 3.7 GHz where the bench has a frequency) from the two `signoff sim`
+commands of that target, run on commit e1bc9f7 with `-j 2`. cg_hi at ss, 1.08 V, -40 C with bcs
+passives is also a project row in CI (`signoff/crossing_ss_bcs.toml`, 21 dB at both band edges).
 
 | Figure                      | ff 1.08 V 85 C bcs | ss 1.08 V -40 C bcs | ff 1.32 V -40 C wcs | ss 1.32 V 85 C wcs |
 |-----------------------------|--------------------|---------------------|---------------------|--------------------|
-| cg_hi (dB)                  | 26.21 / 25.30      | 22.43 / 25.17       | 32.62 / 32.21       | 28.69 / 25.42      |
-| cg_lo (dB)                  | 14.56 / 13.88      | 10.56 / 13.49       | 20.78 / 20.61       | 16.97 / 13.85      |
-| gain_step (dB)              | 11.65 / 11.43      | 11.88 / 11.68       | 11.84 / 11.60       | 11.71 / 11.57      |
-| s11, worst (dB)             | -15.86             | -20.28              | -22.30              | -14.86             |
-| startup lna / buffer / cm (us) | 0 / 0.175 / 0   | 0 / 0.081 / 0       | 0 / 0.126 / 0       | 0 / 0.267 / 0      |
+| cg_hi (dB)                  | 25.99 / 25.04      | 22.08 / 24.79       | 32.53 / 32.09       | 28.56 / 25.25      |
+| cg_lo (dB)                  | 14.36 / 13.63      | 10.23 / 13.12       | 20.69 / 20.49       | 16.85 / 13.68      |
+| gain_step (dB)              | 11.63 / 11.42      | 11.86 / 11.67       | 11.84 / 11.59       | 11.71 / 11.57      |
+| s11, worst (dB)             | -15.88             | -20.96              | -23.35              | -14.50             |
+| startup lna / buffer / cm (us) | 0 / 0.173 / 0   | 0 / 0.081 / 0       | 0 / 0.126 / 0       | 0 / 0.271 / 0      |
 | cmfb_pm (deg)               | 68.6               | 61.1                | 73.4                | 76.7               |
-| S2D pair / cascode Vds, least (V) | 0.284 / 0.233 | 0.196 / 0.410     | 0.442 / 0.414       | 0.466 / 0.396      |
-| power at 3.7 GHz (mW)       | 9.79               | 10.22               | 12.94               | 9.78               |
+| S2D pair / cascode Vds, least (V) | 0.257 / 0.229 | 0.179 / 0.405     | 0.429 / 0.413       | 0.446 / 0.394      |
+| power at 3.7 GHz (mW)       | 10.15              | 10.75               | 13.15               | 9.98               |
 
-Every row holds at the crossings. Over the four corners and the four crossings the high-range gain
-spans 22.43 to 32.62 dB at 2.0 GHz (10.2 dB) and 22.48 to 33.82 dB at 3.7 GHz (11.3 dB), so the spread is still above the 8 dB aim. The self-biased buffer alone spans 4.0 to
-12.7 dB over them, and the constant-gm S2D with its overdrive trim takes back only part of it.
+Every row holds at the crossings. The tail feed of the S2D took 0.1 to 0.4 dB of high-range gain
+there and 13 to 27 mV of pair Vds, which leaves the pair at ss, 1.08 V, -40 C with bcs passives at
+0.179 V, close to its saturation voltage (about 0.175 V in an operating-point run of the same bias
+outside the project). Over the four corners and the four crossings the high-range gain spans
+22.08 to 32.53 dB at 2.0 GHz (10.5 dB) and 22.30 to 33.69 dB at 3.7 GHz (11.4 dB), so the spread is
+still above the 8 dB aim. The self-biased buffer alone spans 4.0 to 12.7 dB over them, and the
+constant-gm S2D with its overdrive trim takes back only part of it.
 
 ### 3.2 IIP2 on transistors
 
