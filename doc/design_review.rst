@@ -192,13 +192,17 @@ Figures are from the schematic unless the row says extracted.
      - high
      - Quad at 24u/0.3u (eight fingers a device) with its VGQ replica to
        match, which cuts the current-factor and threshold spread by a third.
-       The contributors were measured apart (doc/iip2_budget.rst).
-     - twotone rows iip2_nominal at every corner and both band edges (met
-       at all eight points in a ``signoff sim`` of each corner; in CI the
-       3.7 GHz runs pass the 30-minute run limit, so the row is on the
-       pending list); ``make iip2-draws`` recorded in the README (2.0 GHz
-       aim met; 3.7 GHz seven draws, aim not met); iip2_yield through the model comes
-       with the model.
+       The contributors were measured apart (doc/iip2_budget.rst). Each S2D
+       tail is fed from the driven gate, so the quad gates swing within
+       0.8 dB of each other.
+     - twotone rows iip2_nominal at every corner and both band edges (six
+       of eight points met at +43.9 to +47.2 dBm after the S2D tail feed; at
+       tt and fast_cold at 3.7 GHz the IM2 slope check fails with both levels
+       at +47.8 dBm or more, so the row is on the pending list);
+       ``make iip2-draws`` at slow_hot recorded in the README (aim met on the
+       draws with a figure at both band edges, three and seven draws listed
+       as slope-check misses); the gate balance in the s2d_balance testbench;
+       iip2_yield through the model comes with the model.
    * - DR16
      - ss transistors with bcs passives at 1.08 V and -40 C read 19.1 dB at
        2.0 GHz; the high-range gain spread 19.1 to 40.4 dB.

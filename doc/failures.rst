@@ -248,8 +248,10 @@ three 3.7 GHz points side by side on the same machine (six processes) passed
 their slope checks in 24 to 26 minutes: slow_cold +29.56 dBm (IM2 slope 1.90),
 tt +34.66 dBm (1.93) and fast_cold +32.64 dBm (1.81), within 0.2 dB of the
 figures at 3e-6, whose floor only the slow_hot 2.0 GHz point needs. That fits
-the run limit alone but not with 16 processes on the cores in CI. Still open:
-the 3.7 GHz records need a cheaper form before the row can run in CI.
+the run limit alone but not with 16 processes on the cores in CI. The bench
+was kept at its tolerances. On a later machine with 8 AMD EPYC cores, and with
+the core's fingers joined (section 13), every twotone run of a CI run finished
+in 12.7 to 13.2 minutes with the 16 processes side by side.
 
 13 Extracted fingers joined as one multi-finger device
 ======================================================

@@ -54,47 +54,47 @@ The IP has the following ports.
 ## 3 Results
 
 The figures below come from one sign-off run, `make test` (`signoff run` of every configuration in
-`signoff/`) in a clean clone of commit fba094a with `.ci/run` (signoff 1.6c), on an 8-core machine
-with 2.0 GHz Xeon cores. Every row's figure is the same to the last digit as in the sign-off of commit
-3dfec0d, which the circuits have not changed since. The mixer core is the extracted layout (Magic,
-capacitance only) inside the whole circuit in every conv, lo_leak and twotone run; every other block
-is a schematic on transistors with estimated wire loads. No model exists yet.
+`signoff/`) in a clean clone of commit 3c3af05 with `.ci/run` (signoff 1.6c), on an 8-core machine
+with AMD EPYC cores. The mixer core is the extracted layout (Magic, capacitance only, parallel
+fingers joined as in section 5) inside the whole circuit in every conv, lo_leak and twotone run;
+every other block is a schematic on transistors with estimated wire loads. No model exists yet.
 The first table gives the worst case of each row.
 
 | Row            | Specification        | Worst                 | Where                              | View                    | Status          |
 |----------------|----------------------|-----------------------|------------------------------------|-------------------------|-----------------|
-| cg_hi_typ      | at least 24 dB       | 28.90 dB              | tt, 3.7 GHz (29.76 at 2.0)         | extracted core in chain | met             |
-| cg_hi          | at least 21 dB       | 22.48 dB              | slow_hot, 3.7 GHz                  | extracted core in chain | met             |
-| cg_hi_mc       | at least 21 dB       | 21.53 dB              | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
+| cg_hi_typ      | at least 24 dB       | 28.76 dB              | tt, 3.7 GHz (29.65 at 2.0)         | extracted core in chain | met             |
+| cg_hi          | at least 21 dB       | 22.30 dB              | slow_hot, 3.7 GHz                  | extracted core in chain | met             |
+| cg_hi_mc       | at least 21 dB       | 21.38 dB              | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
 | gain_step      | 10 to 14 dB          | 11.55 to 11.88 dB     | tt, 3.7 GHz (lowest)               | extracted core in chain | met             |
-| s11            | at most -9 dB        | -13.35 dB             | slow_hot                           | extracted core in chain | met             |
+| s11            | at most -9 dB        | -13.01 dB             | slow_hot                           | extracted core in chain | met             |
 | lo_rf_iso      | at least 50 dB       | 92.8 dB               | tt, 3.7 GHz                        | extracted core in chain | met             |
-| lo_rf_iso_mc   | at least 50 dB       | 92.7 dB               | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
-| core_lo_rf_iso | at least 50 dB       | 92.8 dB               | tt, 3.7 GHz (mixer_core)           | extracted core in chain | met             |
-| power          | at most 24 mW        | 10.41 mW              | tt, 3.7 GHz                        | extracted core in chain | met             |
+| lo_rf_iso_mc   | at least 50 dB       | 92.1 dB               | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
+| core_lo_rf_iso | at least 50 dB       | 92.6 dB               | tt, 3.7 GHz (mixer_core)           | extracted core in chain | met             |
+| power          | at most 24 mW        | 10.74 mW              | tt, 3.7 GHz                        | extracted core in chain | met             |
 | cmfb_pm        | at least 45 deg      | 62.6 deg              | fast_cold, LO off                  | extracted core in chain | met             |
 | startup_lna    | at most 2 us         | 0 us                  | settled by the end of the ramp     | extracted core in chain | met             |
 | startup_buffer | at most 2 us         | 0.26 us               | slow_hot                           | extracted core in chain | met             |
 | startup_cm     | at most 2 us         | 0 us                  | settled by the end of the ramp     | extracted core in chain | met             |
-| cg_hi (project row, ss 1.08 V -40 C bcs) | at least 21 dB | 22.43 dB  | 2.0 GHz (25.17 at 3.7)             | extracted core in chain | met             |
-| iip2_nominal (project row) | at least +28 dBm | no figure in CI | all 8 runs stopped at the 30-minute run limit; +29.76 dBm at slow_cold, 3.7 GHz in an earlier signoff sim (section 3.2) | extracted core in chain | pending |
+| cg_hi (project row, ss 1.08 V -40 C bcs) | at least 21 dB | 22.08 dB  | 2.0 GHz (24.79 at 3.7)             | extracted core in chain | met             |
+| iip2_nominal (project row) | at least +28 dBm | +43.88 dBm at six of eight points | tt, 2.0 GHz; tt and fast_cold at 3.7 GHz fail the IM2 slope check (section 3.2) | extracted core in chain | pending |
 | iip2_yield     | 95 % of draws        | not measured          | needs the model                    |                         | pending         |
 | model_cg_hi, model_cg_lo | at most 1 dB | not measured         | needs the model                    |                         | pending         |
-| nf_dsb (stretch) | at most 5 dB       | 13.84 dB (estimate)   | tt, held-phase .noise              | extracted core in chain | missed, stretch |
+| nf_dsb (stretch) | at most 5 dB       | 13.96 dB (estimate)   | tt, held-phase .noise              | extracted core in chain | missed, stretch |
 | iip3_lo (stretch) | at least -10 dBm  | not measured          | needs the model                    |                         | pending         |
 
 The same run gives these figures per corner (2.0 / 3.7 GHz where the row has a frequency).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| cg_hi (dB) | 29.76 / 28.90 | 25.71 / 22.48 | 27.45 / 27.29 | 31.18 / 33.82 |
-| cg_lo (dB) | 17.99 / 17.35 | 14.01 / 10.90 | 15.58 / 15.61 | 19.30 / 22.20 |
-| gain_step (dB) | 11.77 / 11.55 | 11.70 / 11.58 | 11.87 / 11.68 | 11.88 / 11.62 |
-| s11, worst (dB) | -20.09 | -13.35 | -25.68 | -16.93 |
-| lo_rf_iso (dB) | 100.9 / 92.8 | 99.9 / 93.1 | 103.2 / 94.8 | 103.8 / 93.4 |
+| cg_hi (dB) | 29.65 / 28.76 | 25.58 / 22.30 | 27.28 / 27.09 | 31.07 / 33.69 |
+| cg_lo (dB) | 17.88 / 17.21 | 13.88 / 10.72 | 15.42 / 15.41 | 19.20 / 22.07 |
+| gain_step (dB) | 11.76 / 11.55 | 11.70 / 11.58 | 11.86 / 11.68 | 11.88 / 11.62 |
+| s11, worst (dB) | -20.25 | -13.01 | -24.30 | -17.32 |
+| lo_rf_iso (dB) | 101.0 / 92.8 | 99.8 / 93.0 | 103.0 / 94.7 | 103.7 / 93.4 |
 | cmfb_pm (deg) | 71.3 | 78.8 | 72.3 | 62.6 |
-| startup_buffer (us) | 0.158 | 0.257 | 0.127 | 0.085 |
-| power at 3.7 GHz (mW) | 10.41 | 7.07 | 8.23 | 16.27 |
+| startup_buffer (us) | 0.157 | 0.259 | 0.132 | 0.080 |
+| power at 3.7 GHz (mW) | 10.74 | 7.29 | 8.57 | 16.79 |
+| iip2_nominal (dBm) | +43.88 / fails | +44.33 / +45.73 | +46.35 / +47.20 | +44.96 / fails |
 
 The IF output spectrum of the conversion bench at tt (`make run`, before the present design changes,
 schematic core) shows the 20 MHz product 16 to 20 dB above the -40 dBm input's half EMF and the LO
@@ -149,76 +149,118 @@ fails. With one tone only, at slow_hot and 2.0 GHz, the 20 MHz line stood 105 dB
 both levels (a `signoff sim` of twotone with `tones=1` on the bench of commit e562c83), a numerical
 floor worth +60 and +70 dBm.
 
-**Run time.** On this machine (8 cores at 2.0 GHz) the 3.7 GHz runs do not finish within the
-bench's 30 minutes, the most a sign-off run may take: a 60 ns trial of level b at slow_cold took
-137 s of one core at 1e-5 and 185 s at 3e-6, so a 3.7 GHz record takes about 23 and 31 minutes
-alone, and a 2.0 GHz run about 15 minutes. In CI the eight runs put 16 processes on the eight cores.
-The iip2_nominal row therefore stays on the pending list, and `doc/failures.rst` (section 12) gives
-what was tried. With level a at a reltol of 1e-5 too (`signoff sim signoff/docmixfe.toml twotone
---corner C --samples 0 --at frf=3.7e9 --at tol_rel_a=1e-5`, three corners side by side on the bench of
-commit fba094a), the 3.7 GHz runs finished in 24 to 26 minutes and read slow_cold +29.56 dBm (IM2 slope
-1.90), tt +34.66 dBm (1.93) and fast_cold +32.64 dBm (1.81), within 0.2 dB of the table below.
+**Run time.** On the machine of the CI run above (8 AMD EPYC cores) a twotone run took 12.7 to
+13.2 minutes with the eight runs' 16 processes side by side, well inside the 30 minutes that a
+sign-off run may take, and all eight runs finished. On the earlier machine (8 Xeon cores at
+2.0 GHz) the 3.7 GHz runs needed about 31 minutes alone with Magic's netlist of the core, and every
+run of the CI run of commit fba094a was stopped at 30 minutes (doc/failures.rst, section 12). The
+joined netlist of the core takes about a quarter off each run (section 5).
 
-The table gives the eight nominal points from one `signoff sim signoff/docmixfe.toml twotone` at each
-corner on the bench of commit e562c83 (the present bench), run on the machine of the earlier work,
-where a 3.7 GHz run took 19 to 22 minutes; its records were not kept. The slow_cold 2.0 GHz point was
-run again here (`make iip2-draws`, nominal point) and read +34.05 dBm with slope 1.98 again.
-Extracted core in the chain, schematic elsewhere, no mismatch.
+**Quad-gate balance.** The S2D tails sit near their knee at 1.08 V, and their conductance took part of
+the B side's signal current, so gp swung 1.0 to 2.4 dB under gn. Times the balun's 1.5 dB, that
+imbalance set the nominal IIP2 (+29.7 dBm at slow_cold and 3.7 GHz). Each S2D unit now feeds its tail
+from the driven gate through a scaled pair device (doc/failures.rst, section 14). The s2d_balance
+bench (AC, LO off, `signoff sim signoff/docmixfe.toml s2d_balance --samples 0`, commit b53826e) reads
+-0.77 to +0.39 dB over the four corners at both band edges, against -2.39 to -0.99 dB before
+(doc/iip2_budget.rst, section 7).
 
-| Corner | IIP2 at 2.0 GHz (dBm), IM2 slope | IIP2 at 3.7 GHz (dBm), IM2 slope |
-|---|---|---|
-| tt | +40.60, 1.87 | +34.68, 1.93 |
-| slow_hot | +41.13, 2.00 | +34.43, 1.99 |
-| slow_cold | +34.05, 1.98 | +29.76, 1.94 |
-| fast_cold | +38.75, 1.92 | +32.68, 1.82 (IM3 slope 3.17, IIP3 -14.2 dBm) |
+**Nominal points.** The table gives the eight nominal points from
+`signoff sim signoff/docmixfe.toml twotone --samples 0 --at frf=2.0e9,3.7e9 -j 3` (the command of
+`make iip2`) on commit b53826e. The core is the joined extracted netlist, the rest schematic, with no
+mismatch. The IIP2 is at IFP/IFN, and the slopes are those of the IF product.
 
-Every point is at +28 dBm or better; the lowest is slow_cold at 3.7 GHz, +29.76 dBm.
+| Corner | frf | IIP2 (dBm) | IM2 / IM3 slope | IIP3 (dBm) | Mixer-output IIP2 (dBm) | Gain (dB) | Quad gates (dB, deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.0 GHz | +43.88 | 2.03 / 3.03 | -11.34 | +43.74 | 29.98 | +0.30, -3.8 |
+| tt | 3.7 GHz | fails, IM2 3.54 dB/dB (levels +74.19 / +58.67) | | | +56.92 | 29.17 | -0.12, -6.2 |
+| slow_hot | 2.0 GHz | +44.33 | 1.88 / 3.05 | -10.71 | +44.64 | 26.01 | -0.04, -6.5 |
+| slow_hot | 3.7 GHz | +45.73 | 2.21 / 3.04 | -8.90 | +45.45 | 22.82 | -0.75, -10.1 |
+| slow_cold | 2.0 GHz | +46.35 | 1.85 / 2.98 | -10.30 | +45.98 | 27.58 | +0.07, -4.3 |
+| slow_cold | 3.7 GHz | +47.20 | 1.97 / 3.02 | -10.05 | +48.20 | 27.47 | -0.33, -7.2 |
+| fast_cold | 2.0 GHz | +44.96 | 1.98 / 3.01 | -11.57 | +44.15 | 31.30 | +0.40, -2.2 |
+| fast_cold | 3.7 GHz | fails, IM2 2.56 dB/dB (levels +53.55 / +47.80) | | | +51.67 | 33.95 | +0.16, -3.8 |
 
-In the CI run above all eight twotone runs were stopped at the 30-minute run limit: with 16
-processes on the eight cores not even the 2.0 GHz runs finished, so the row gives no figure there.
+Six points meet +28 dBm with 15.9 dB or more to spare. At tt and fast_cold at 3.7 GHz the IF product
+grows faster than square law between the two levels, so the runs fail their slope check and the row
+has no figure there. Both levels read +47.8 dBm or more at those points, and the mixer output's
+product holds its slope within 0.26 dB/dB: the second-order product has fallen under what the
+two levels can separate from the higher orders. The row stays on the pending list with these figures.
+Before the S2D change the same bench read +29.71 to +41.89 dBm at all eight points with every slope
+within its limit (`signoff sim` of the same command on commit 534264c).
 
-`make iip2-draws` runs 20 fixed-seed mismatch draws (seed 1, samples 10001 to 10020) at slow_cold,
-the corner with the lowest nominal figure, at both band edges. At 2.0 GHz the figures come from that
-command on commit e562c83, whose records were not kept; the nominal point and draws 10001 and
-10002 were run again here on commit dd49f9f and read the same to 0.01 dB (10001: +29.09 dBm, IM2 slope
-1.95, mixer output +30.60 dBm; 10002: +32.97 dBm, 2.02, +34.68 dBm). Every draw passed both slope
-checks.
+**Draws.** `make iip2-draws` runs 20 fixed-seed mismatch draws (seed 1, samples 10001 to 10020) at
+both band edges at slow_hot. With the gate imbalance gone the product is set by mismatch, the nominal
+figures of the four corners lie within 3.3 dB of each other where they can be read, and slow_hot is the
+corner of the specification's mismatch runs. The tables come from that command on commit e1bc9f7,
+put together by `python3 scripts/iip2_draws_table.py build/iip2/draws/spec/twotone` (joined extracted
+core, schematic elsewhere). A draw that fails a slope check has no twotone figure; the table gives
+its IIP2 at each tone level.
 
-| Draws (2.0 GHz) | IIP2 at IFP/IFN (dBm) |
-|---|---|
-| 10001 to 10005 | +29.09, +32.97, +33.21, +51.15, +41.84 |
-| 10006 to 10010 | +41.75, +28.23, +33.98, +34.38, +37.90 |
-| 10011 to 10015 | +35.60, +36.55, +26.10, +30.27, +46.14 |
-| 10016 to 10020 | +33.79, +36.52, +43.03, +28.22, +28.72 |
+Slow_hot, 2.0 GHz:
 
-No draw is under +25 dBm (the lowest is +26.10 dBm) and the median is +34.18 dBm, so the aim at
-2.0 GHz (at most one draw under +25 dBm, a median of +30 dBm or better) is met. At 3.7 GHz the draws
-were first run here with `signoff sim signoff/docmixfe.toml twotone --corner slow_cold --samples 20
---seed 1 -j 5 --at frf=3.7e9`, and the first five runs were stopped at the 30-minute limit with level a
-unfinished. They were then run with level a at a reltol of 1e-5 (the same command with `-j 4 --at
-tol_rel_a=1e-5`, on the bench of commit 992cc2d), which finishes in about 25 minutes; the sim was
-ended by hand after the nominal point and seven draws. Extracted core, slow_cold, 3.7 GHz:
+| Draw | twotone verdict, IIP2 at IFP/IFN (dBm) | IM2 / IM3 slope | IIP2 at -45 / -35 dBm (dBm) | mixer-output IIP2 (dBm), IM2 slope |
+|---|---|---|---|---|
+| nominal | +44.3 | 1.88 / 3.05 | +43.8 / +44.9 | +44.6, 1.88 |
+| 10001 | fails, IM2 slope 0.53 |  | +55.5 / +70.1 | +59.6, 1.40 |
+| 10002 | +49.2 | 1.90 / 3.04 | +48.7 / +49.6 | +51.8, 2.07 |
+| 10003 | +42.9 | 1.91 / 3.04 | +42.4 / +43.3 | +45.9, 1.82 |
+| 10004 | +54.8 | 1.89 / 3.05 | +54.2 / +55.3 | +50.7, 1.95 |
+| 10005 | +32.0 | 2.06 / 3.05 | +32.4 / +31.7 | +35.5, 2.12 |
+| 10006 | +30.6 | 2.14 / 3.05 | +31.3 / +29.8 | +28.9, 2.12 |
+| 10007 | +38.9 | 2.25 / 3.05 | +40.1 / +37.6 | +42.0, 2.35 |
+| 10008 | +35.5 | 2.27 / 3.04 | +36.9 / +34.2 | +36.9, 2.33 |
+| 10009 | +30.0 | 2.13 / 3.04 | +30.7 / +29.2 | +31.9, 2.19 |
+| 10010 | +35.1 | 2.04 / 3.04 | +35.3 / +34.9 | +43.9, 2.16 |
+| 10011 | +30.2 | 1.99 / 3.05 | +30.3 / +30.2 | +37.9, 2.04 |
+| 10012 | +43.3 | 2.06 / 3.05 | +43.6 / +43.0 | +53.2, 1.80 |
+| 10013 | +31.0 | 2.10 / 3.04 | +31.6 / +30.5 | +35.6, 2.19 |
+| 10014 | +31.7 | 2.08 / 3.05 | +32.1 / +31.3 | +37.0, 2.16 |
+| 10015 | fails, IM2 slope 1.60 |  | +41.5 / +45.5 | +49.4, 1.97 |
+| 10016 | +45.0 | 2.07 / 3.05 | +45.4 / +44.6 | +39.4, 2.03 |
+| 10017 | +33.4 | 2.20 / 3.05 | +34.4 / +32.3 | +31.7, 2.17 |
+| 10018 | +46.1 | 2.09 / 3.04 | +46.6 / +45.7 | +44.5, 2.05 |
+| 10019 | +34.0 | 2.12 / 3.04 | +34.7 / +33.4 | +36.8, 2.18 |
+| 10020 | fails, IM2 slope 2.59 |  | +45.2 / +39.2 | +51.1, 2.53 |
 
-| Draw | IIP2 at IFP/IFN (dBm) | IM2 / IM3 slope | mixer-output IIP2 (dBm) |
-|---|---|---|---|
-| nominal | +29.56 | 1.90 / 3.02 | +30.11 |
-| 10001 | +26.25 | 2.01 / 3.03 | +27.63 |
-| 10002 | +30.69 | 1.97 / 3.00 | +32.57 |
-| 10003 | +28.98 | 1.99 / 3.03 | +29.87 |
-| 10004 | fails, IM2 slope 1.65 (would read +37.4) | | +40.28 |
-| 10005 | +34.72 | 1.81 / 3.03 | +30.57 |
-| 10006 | +32.35 | 1.89 / 3.03 | +31.64 |
-| 10007 | +24.99 | 1.93 / 3.02 | +27.50 |
-| 10008 to 10020 | not run | | |
+20 draws: 17 with a figure, 3 failing the slope checks; 0 under +25 dBm; median of those with a figure +35.1 dBm (aim: at most one under +25 dBm, median +30 dBm or better)
 
-Draws 10001 to 10003 read within 0.2 dB of an earlier run at a reltol of 3e-6 (+26.10, +30.53,
-+28.90 dBm). Draw 10004 has the highest IIP2 of the seven, and its -45 dBm line sits at the floor of
-the looser tolerance. One draw, 10007, is already under +25 dBm, and the median of the six with a
-figure is +29.84 dBm, so the 3.7 GHz aim (at most one under +25 dBm, median +30 dBm or better) is not
-met on what was run. The suspected cause is the RF imbalance at the quad gates, 2.01 dB and
--9.1 degrees at slow_cold and 3.7 GHz (the 1e-5 run above), against 1.57 dB and -5.3 degrees at
-2.0 GHz; the S2D's tail capacitance is the suspected source, which has not been run apart. Both items
-stand on the pending list.
+Slow_hot, 3.7 GHz:
+
+| Draw | twotone verdict, IIP2 at IFP/IFN (dBm) | IM2 / IM3 slope | IIP2 at -45 / -35 dBm (dBm) | mixer-output IIP2 (dBm), IM2 slope |
+|---|---|---|---|---|
+| nominal | +45.7 | 2.21 / 3.04 | +46.8 / +44.6 | +45.5, 2.17 |
+| 10001 | +38.8 | 2.25 / 3.07 | +40.1 / +37.5 | +39.3, 2.25 |
+| 10002 | +37.4 | 2.08 / 3.06 | +37.9 / +37.0 | +40.6, 2.10 |
+| 10003 | fails, IM2 slope 2.47 |  | +47.1 / +42.4 | +43.0, 2.37 |
+| 10004 | +38.4 | 2.04 / 3.05 | +38.6 / +38.1 | +37.7, 2.02 |
+| 10005 | +47.2 | 2.13 / 3.05 | +47.9 / +46.5 | +56.6, 1.36 |
+| 10006 | fails, IM2 slope 2.61 |  | +50.4 / +44.3 | +41.5, 2.32 |
+| 10007 | +36.6 | 2.03 / 3.05 | +36.8 / +36.4 | +38.4, 2.04 |
+| 10008 | fails, IM2 slope 1.62 |  | +43.2 / +47.0 | +43.0, 1.65 |
+| 10009 | fails, IM2 slope 2.35 |  | +47.5 / +43.9 | +59.2, 2.91 |
+| 10010 | fails, IM2 slope 2.38 |  | +48.7 / +44.9 | +39.3, 2.21 |
+| 10011 | +39.8 | 1.96 / 3.05 | +39.6 / +40.0 | +52.5, 1.99 |
+| 10012 | +41.5 | 2.00 / 3.06 | +41.6 / +41.5 | +38.1, 1.97 |
+| 10013 | fails, IM2 slope 2.46 |  | +50.8 / +46.2 | +46.9, 1.61 |
+| 10014 | +51.5 | 2.23 / 3.05 | +52.7 / +50.3 | +42.1, 1.87 |
+| 10015 | +33.4 | 1.93 / 3.05 | +33.0 / +33.7 | +36.1, 1.89 |
+| 10016 | +45.6 | 2.05 / 3.06 | +45.9 / +45.3 | +54.2, 2.08 |
+| 10017 | fails, IM2 slope 2.51 |  | +59.0 / +53.8 | +49.4, 2.52 |
+| 10018 | +41.0 | 1.97 / 3.06 | +40.9 / +41.2 | +42.0, 1.95 |
+| 10019 | +34.2 | 2.08 / 3.04 | +34.6 / +33.8 | +36.3, 2.10 |
+| 10020 | +41.5 | 2.27 / 3.04 | +42.9 / +40.2 | +49.7, 2.66 |
+
+20 draws: 13 with a figure, 7 failing the slope checks; 0 under +25 dBm; median of those with a figure +39.8 dBm (aim: at most one under +25 dBm, median +30 dBm or better)
+
+No draw with a figure is under +25 dBm at either band edge, and the medians of those draws are
++35.1 dBm at 2.0 GHz and +39.8 dBm at 3.7 GHz, so the aim (at most one draw under +25 dBm, a median
+of +30 dBm or better) is met on them. Three draws at 2.0 GHz and seven at 3.7 GHz fail a slope check
+and stay in the tables as misses. Each of them reads +39.2 dBm or more at both tone levels, and taking
+them at their lower level gives medians of +37.2 and +42.0 dBm over all 20. Most of them grow faster
+than square law, as the nominal points at tt and fast_cold do at 3.7 GHz: the second-order product is
+near the higher-order products at -35 dBm. The other three grow more slowly, with the -45 dBm product near the numerical floor. The draws before the S2D change (slow_cold, bench of
+commit e562c83) read +26.10 to +51.15 dBm at 2.0 GHz with a median of +34.18 dBm, and at 3.7 GHz one
+of seven draws read +24.99 dBm with a median of six of +29.84 dBm.
 
 The contributors were measured apart, and `doc/iip2_budget.rst` holds the budget by contributor with
 the run of each figure.
@@ -231,7 +273,7 @@ figures of the run above (schematic loop with the extracted core).
 
 | Corner | PM off / P / N (deg) | Loop gain at 20 MHz off / P / N (dB) | Suppression at 20 MHz off / P / N (dB) |
 |---|---|---|---|
-| tt | 71.3/97.0/100.5 | 5.2/7.7/7.6 | 5.6/9.2/9.1 |
+| tt | 71.3/96.9/100.6 | 5.2/7.7/7.6 | 5.6/9.2/9.1 |
 | slow_hot | 78.8/89.2/94.1 | 2.2/5.2/5.1 | 3.5/7.6/7.6 |
 | slow_cold | 72.3/105.2/108.9 | 5.0/7.2/7.1 | 5.5/8.8/8.8 |
 | fast_cold | 62.6/109.7/108.4 | 8.1/10.1/10.1 | 8.2/10.9/10.9 |
@@ -268,14 +310,22 @@ ptap ring on VSS and an ntap ring on VDD enclose the devices. The cell is 15.94 
 `signoff/mixer_core.toml` (kind analog) includes the locked limits of the core and runs lo_leak with
 the extracted core inside the whole circuit.
 
+Magic extracts the core one finger a device, 64 PSP instances against the schematic's eight.
+`make layout` therefore also writes `build/layout/mixer_joined.spice`, in which
+`layout/merge_fingers.py` joins the parallel fingers of Magic's netlist into one instance a device
+with m set to the finger count and every wiring capacitor kept. The docmixfe and crossing
+configurations simulate that netlist; the mixer_core configuration simulates Magic's. At tt and
+3.7 GHz the conversion bench read 28.89 dB on the joined netlist against 28.90 dB on Magic's, and a
+60 ns twotone trial ran in 51 s against 70 s (doc/failures.rst, section 13).
+
 ![Drawn mixer core](doc/plots/mixer_core_layout.png)
 
 The table gives the drawn core's checks from the run above.
 
 The drawn core (`signoff/mixer_core.toml`, kind analog) passed DRC with zero errors, LVS with a match
 and its capacitance extraction (75.7 fF of wiring capacitance in all, 458.75 um2 of cell area), and
-its one row, core_lo_rf_iso, read 99.9 to 103.8 dB at 2.0 GHz and
-92.8 to 94.8 dB at 3.7 GHz over the four corners; the layout fault (a quad drain on the wrong IF rail)
+its one row, core_lo_rf_iso, read 99.7 to 103.5 dB at 2.0 GHz and
+92.6 to 94.5 dB at 3.7 GHz over the four corners (Magic's netlist, every other block a schematic); the layout fault (a quad drain on the wrong IF rail)
 failed lvs, so the faults check caught it.
 
 ## 6 Running it
@@ -298,7 +348,7 @@ These targets make the records that are too long for CI:
 |--------------------------|--------------------------------------------------------------------------|
 | `make crossings`         | s11, startup, cmfb_loop and conv at the four corner crossings            |
 | `make iip2`              | twotone at every corner and both band edges, no mismatch                 |
-| `make iip2-draws`        | twotone, 20 fixed-seed draws at slow_cold at both band edges             |
+| `make iip2-draws`        | twotone, 20 fixed-seed draws at slow_hot at both band edges              |
 | `make iip2-contributors` | ideal balun, one-tone floor, injected common mode, buffer alone          |
 | `make balun`, `make ind-q` | LO balun figures, Q of the peaking inductor model                      |
 | `make layout-plot`       | the layout picture in `doc/plots/`                                       |
@@ -316,20 +366,20 @@ The table gives the time of each bench run of the docmixfe sign-off above (`make
 
 | Bench | Runs | Median (s) | Longest (s) | Total (CPU min) |
 |-------|------|------------|-------------|-----------------|
-| cmfb_loop | 4 | 96 | 97 | 6.2 |
-| conv | 48 | 284 | 912 | 247.7 |
-| lo_leak | 48 | 110 | 159 | 76.2 |
-| noise | 1 | 119 | 119 | 2.0 |
-| s11 | 4 | 2 | 3 | 0.1 |
-| startup | 4 | 5 | 5 | 0.3 |
-| twotone | 8 | 1800, stopped | 1800, stopped | about 480 (two processes a run) |
+| cmfb_loop | 4 | 28 | 32 | 1.9 |
+| conv | 48 | 76 | 257 | 67.4 |
+| lo_leak | 48 | 34 | 40 | 21.9 |
+| noise | 1 | 40 | 40 | 0.7 |
+| s11 | 4 | 1 | 1 | 0.0 |
+| startup | 4 | 1 | 2 | 0.1 |
+| twotone | 8 | 762 | 789 | 153.5 |
 
 Each time is the wall time of one ngspice run with its post script, with the other sign-offs running
-beside it. The twotone row is read off the run folders by hand, because a stopped run's log ends
-early and the script reads it as a 1 to 2 minute run; every twotone run was stopped at 30 minutes,
-and each runs two processes. The spec check of docmixfe took 4394 s and the whole .ci/run 73
-minutes, against the 30 minute aim; the item stands on the pending list. This machine runs conv
-about twice as slowly as the one of the sign-off of commit 3dfec0d (median 284 s against 134 s).
+beside it; a twotone run's total counts both of its processes. The spec check of docmixfe took
+1516 s and the whole .ci/run 25.6 minutes (1537 s), within the 30 minute aim. The CI run of commit
+fba094a on the earlier machine (8 Xeon cores at 2.0 GHz, Magic's netlist of the core) took
+73 minutes, with conv at a median of 284 s. The last three runs of `make iip2-draws` shared the cores
+with the first eight minutes or less of this run.
 Mismatch runs of conv skip the low range, because the gain step is not a mismatch row.
 
 ## 8 Open items
