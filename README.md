@@ -340,7 +340,7 @@ Two commands do everything on a fresh machine:
 | Command     | What it does                                                                        |
 |-------------|-------------------------------------------------------------------------------------|
 | `make run`  | conversion bench at tt at both band edges; prints the gain and writes `doc/plots/conv_spectrum.png` |
-| `make test` | the pytest cases of the measurement code, the core's GDS, then `signoff run` of every configuration in `signoff/` |
+| `make test` | the pytest cases, the core's GDS and its joined extraction, then `signoff run` of every configuration in `signoff/` |
 
 These targets make the records that are too long for CI:
 
