@@ -379,7 +379,9 @@ beside it; a twotone run's total counts both of its processes. The spec check of
 1516 s and the whole .ci/run 25.6 minutes (1537 s), within the 30 minute aim. The CI run of commit
 fba094a on the earlier machine (8 Xeon cores at 2.0 GHz, Magic's netlist of the core) took
 73 minutes, with conv at a median of 284 s. The last three runs of `make iip2-draws` shared the cores
-with the first eight minutes or less of this run.
+with the first eight minutes or less of this run. A second `.ci/run` on a clean clone of commit
+f0e852b, which changes only documents and the pending list's text, ran with nothing beside it in
+1495 s and gave every figure of every configuration the same to the last digit.
 Mismatch runs of conv skip the low range, because the gain step is not a mismatch row.
 
 ## 8 Open items
