@@ -288,3 +288,17 @@ error over the four corners fell from 2.39 to 0.77 dB, and slow_cold at
 3.7 GHz rose from +29.7 to +47.2 dBm. A 20 fF capacitor from the driven gate
 to each tail also cancelled the phase error, but it cost 0.75 dB of gain at
 slow_hot and 3.7 GHz, where cg_hi_mc has the least margin, so it was left out.
+
+15 Nominal product beyond the two-level bench
+=============================================
+
+After the S2D tail feed, the twotone runs at tt and fast_cold at 3.7 GHz
+failed their slope check in CI. The IF product grew 3.54 and 2.56 dB/dB
+between the -45 and -35 dBm tones, with both levels at +47.8 dBm or more,
+while the mixer output's product kept a slope of 2.26 and 2.21. The
+second-order product at IFP/IFN is now so small that higher-order products
+take over at -35 dBm, and at -45 dBm it nears the numerical floor, so no pair
+of levels separates it. Ten of the forty slow_hot draws fail the same way.
+The check was kept, because a slope off by more than 0.3 dB/dB cannot tell a
+floor from a product. Still open: a third tone level, and a fit of the
+second- and fourth-order terms with its own residual check.
