@@ -35,9 +35,11 @@ XCMA midp midn cap_cmim w=21u l=21u                      ; 0.66 pF
 XCMB midn midp cap_cmim w=21u l=21u                      ; 0.66 pF
 
 * ---- differential output shunt ----
-* 3.2 kohm across the outputs sets the gain with the 1 kohm IF load. It carries
-* no bias current and leaves the common-mode loop untouched.
-XRD outp outn vss rsil w=1u l=230u b=1                   ; 3.2 kohm
+* 10 kohm across the outputs sets the gain with the 1 kohm IF load. It carries
+* no bias current and leaves the common-mode loop untouched. 3.2 kohm held the
+* fast corner's gain down but left 0.4 dB of margin in the slow, hot draws with
+* bcs passives; 10 kohm gives back 1.7 dB there.
+XRD outp outn vss rsil w=1u l=719u b=3                   ; 10 kohm
 
 * ---- wire loads ----
 * bottom plates, 10 % of each cap_cmim
