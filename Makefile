@@ -8,8 +8,8 @@ BENCH   ?= conv
 CORNER  ?= tt
 SIMDIR   = build/signoff/docmixfe.sim.$(BENCH)/spec/$(BENCH)
 
-.PHONY: all deps run test pytest layout layout-plot signoff sim balun ind-q buffer-im2 crossings \
-        iip2 iip2-draws iip2-contributors times gmid clean
+.PHONY: all deps run test pytest layout layout-plot model signoff sim balun ind-q buffer-im2 crossings \
+        iip2 iip2-draws iip2-compare iip2-contributors s2d-kick times gmid clean
 
 all: run
 
@@ -19,12 +19,12 @@ deps:
 
 # ---- main job ----------------------------------------------------------------
 # Conversion bench at tt, both band edges, and the IF spectrum plot.
-run: deps layout
+run: deps layout model
 	signoff sim $(CONFIG) conv --corner tt --samples 0
 	$(PYTHON) scripts/plot_conv.py build/signoff/docmixfe.sim.conv/spec/conv doc/plots/conv_spectrum.png
 
 # ---- tests -------------------------------------------------------------------
-test: deps pytest layout signoff
+test: deps pytest layout model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -56,43 +56,67 @@ layout:
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/layout/mixer.gds doc/plots/mixer_core_layout.png
 
+# ---- Verilog-A model ---------------------------------------------------------
+# signoff loads the compiled model in every run but never builds it.
+model: build/model/docmixfe.osdi
+
+build/model/docmixfe.osdi: model/docmixfe.va
+	@mkdir -p build/model
+	openvaf model/docmixfe.va -o $@
+
 # ---- design work -------------------------------------------------------------
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # LO balun figures at every corner; no row uses them, so sign-off skips it.
-balun: layout
+balun: layout model
 	signoff sim $(CONFIG) balun --samples 0
 
 # Q of the peaking inductor model over the band.
-ind-q:
+ind-q: model
 	signoff sim $(CONFIG) ind_q --corner tt --samples 0
 
 # Buffer's own differential IM2 at slow_cold, ten fixed mismatch seeds.
-buffer-im2:
+buffer-im2: model
 	signoff sim $(CONFIG) buffer_im2 --corner slow_cold --samples 10
 
 # ---- records outside CI ------------------------------------------------------
 # Shortest bench of each block at the four corner crossings.
 CROSSINGS := crossings/crossings.toml
 
-crossings: deps layout
+crossings: deps layout model
 	signoff sim $(CROSSINGS) s11 startup cmfb_loop --samples 0 -j 4 --out build/crossings/quick
 	signoff sim $(CROSSINGS) conv --at frf=2.0e9,3.7e9 --samples 0 -j 4 --out build/crossings/conv
 
 # Two-tone bench at every corner and both band edges, no mismatch.
-iip2: deps layout
+iip2: deps layout model
 	signoff sim $(CONFIG) twotone --samples 0 -j 2 --at frf=2.0e9,3.7e9 --out build/iip2/nominal
 
 # 20 fixed-seed draws at the worst corner, both band edges. A draw whose post
 # script fails has no figure in values.csv; its log says why.
 IIP2_CORNER ?= slow_hot
-iip2-draws: deps layout
+iip2-draws: deps layout model
 	signoff sim $(CONFIG) twotone --corner $(IIP2_CORNER) --samples 20 --seed 1 -j 4 --at frf=2.0e9,3.7e9 --out build/iip2/draws
+
+# Model against transistors on ten fixed-seed draws at slow_hot, both band
+# edges. The transistor twotone of a draw takes about 26 CPU minutes.
+iip2-compare: deps layout model
+	signoff sim $(CONFIG) twotone --corner slow_hot --samples 10 --seed 1 -j 4 --at frf=2.0e9,3.7e9 --out build/iip2/compare/transistor
+	signoff sim $(CONFIG) iip2 --corner slow_hot --samples 10 --seed 1 -j 4 --at frf=2.0e9,3.7e9 --out build/iip2/compare/model
+	$(PYTHON) scripts/iip2_compare.py build/iip2/compare
+
+# S2D reference start-up with its kick device disabled, in a copy of the
+# project: the startup_s2d row is expected to read the whole run.
+s2d-kick: deps layout model
+	rm -rf build/s2d_kick && mkdir -p build/s2d_kick/copy/build
+	git ls-files | tar -cf - -T - | tar -xf - -C build/s2d_kick/copy
+	cp -r build/layout build/model build/s2d_kick/copy/build/
+	cd build/s2d_kick/copy && patch -p1 < tests/faults/s2d_kick_disabled.patch
+	cd build/s2d_kick/copy && signoff sim signoff/docmixfe.toml startup --samples 0 -j 4 --out ../run
 
 # Contributors: ideal LO balun, single-tone numerical floor, common-mode current
 # injected at the mixer output (three draws), buffer alone (ten draws).
-iip2-contributors: deps layout
+iip2-contributors: deps layout model
 	signoff sim $(CONFIG) twotone --corner slow_cold --samples 0 --at frf=2.0e9 --at lo_imbal=1 --at lo_skew=1 --out build/iip2/ideal_lo
 	signoff sim $(CONFIG) twotone --corner tt --samples 0 --at frf=2.0e9 --at tones=1 --out build/iip2/floor
 	signoff sim $(CONFIG) twotone --corner slow_hot --samples 3 --seed 1 --at frf=2.0e9 --at tones=0 --at levels=1 --at icm=2e-6 --out build/iip2/common_mode

@@ -38,7 +38,7 @@ Rhold_n hold_n  lon     1e12 noisy=0
 * ---- device under test, loop cut at the load gates --------------------------
 Vprobe  ea_out  vcmfb   dc 0 ac 0
 Iprobe  0       ea_out  dc 0 ac 0
-Xdut    rfin lop lon ifp ifn gain iref vdd 0 ea_out vcmfb gp gn  docmixfe_cut
+Xdut    rfin lop lon ifp ifn gain iref vdd 0 ea_out vcmfb gp gn vdd  docmixfe_cut
 Xload   ifp ifn 0                                   if_load
 
 .options method=gear reltol=1e-4

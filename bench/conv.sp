@@ -15,7 +15,7 @@ docmixfe conversion gain testbench
 .param plo_dbm = -3
 .param vrf     = {2*sqrt(100*1e-3*pwr(10, prf_dbm/10))}
 .param vlo     = {2*sqrt(100*1e-3*pwr(10, plo_dbm/10))}
-.param tstop   = 300n
+.param tstop   = 200n
 .param gain_level = 1
 .param draw_low_range = 0
 .param tmax    = {1/(20*frf)}

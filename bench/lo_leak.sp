@@ -12,7 +12,7 @@ docmixfe LO-to-RF isolation testbench
 .param flo     = {frf - fif}
 .param plo_dbm = -3
 .param vlo     = {2*sqrt(100*1e-3*pwr(10, plo_dbm/10))}
-.param tstop   = 150n
+.param tstop   = 100n
 .param tmax    = {1/(20*flo)}
 .csparam flo_c   = {flo}
 .csparam vlo_c   = {vlo}

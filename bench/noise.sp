@@ -46,7 +46,7 @@ Rhold_n hold_n  lon     1e12 noisy=0
 Vloop   ea_out  vcmfb   0
 Igate_p 0       gp      dc 0 ac 0
 Igate_n 0       gn      dc 0 ac 0
-Xdut    rfin lop lon ifp ifn gain iref vdd 0 ea_out vcmfb gp gn  docmixfe_cut
+Xdut    rfin lop lon ifp ifn gain iref vdd 0 ea_out vcmfb gp gn vdd  docmixfe_cut
 Xload   ifp ifn 0                                   if_load
 
 .options method=gear reltol=1e-4
@@ -118,14 +118,16 @@ foreach index 1 2
   alter igate_n ac = 0
 
   * RF chain noise at frf, referred to the source EMF
-  noise v(gp, gn) vrf lin 1 $&frf_c $&frf_c
+  noise v(gp, gn) vrf lin 1 $&frf_c $&frf_c 1
   let rf_noise = inoise_spectrum
   echo "{$state}_rf_input_noise = $&rf_noise" >> noise.par
+  print all > {$state}_rf_devices.txt
 
   * IF chain noise at the IF output
-  noise v(ifp, ifn) vrf lin 1 $&fif_c $&fif_c
+  noise v(ifp, ifn) vrf lin 1 $&fif_c $&fif_c 1
   let if_noise = onoise_spectrum
   echo "{$state}_if_output_noise = $&if_noise" >> noise.par
+  print all > {$state}_if_devices.txt
 end
 .endc
 .end

@@ -9,7 +9,7 @@ import numpy as np
 from meas import rawfile, spectrum
 from meas.runfiles import figure, main_guard, need, parameters, run_folder
 
-SETTLE = 200e-9
+SETTLE = 100e-9
 WINDOW = 50e-9
 
 

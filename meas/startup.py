@@ -13,6 +13,12 @@ BAND = 5e-3
 CM_OFFSET = 50e-3
 FINAL_SPAN = 0.2e-6
 
+# S2D reference: settled levels must lie this close to the operating point
+VBG_WINDOW = 20e-3
+CURRENT_WINDOW = 0.05
+CURRENT_BAND = 0.02
+DEAD_CURRENT = 1e-3
+
 
 def final_value(time, values):
     stop = time[-1]
@@ -20,15 +26,15 @@ def final_value(time, values):
     return float(np.mean(values[keep]))
 
 
-def settle_time(time, values, ramp_end):
-    """Time after ramp_end at which values last leave a 5 mV band round their final value.
+def settle_time(time, values, ramp_end, band=BAND):
+    """Time after ramp_end at which values last leave a band (5 mV) round their final value.
 
     A node still outside the band within the last 0.2 us never settles and
     reads the whole run length.
     """
     stop = time[-1]
     final = final_value(time, values)
-    outside = np.nonzero((time >= ramp_end) & (np.abs(values - final) > BAND))[0]
+    outside = np.nonzero((time >= ramp_end) & (np.abs(values - final) > band))[0]
     if outside.size == 0:
         return 0.0
     last = time[min(outside[-1] + 1, time.size - 1)]
@@ -39,6 +45,27 @@ def settle_time(time, values, ramp_end):
 
 def worst_settle(time, nodes, ramp_end):
     return max(settle_time(time, values, ramp_end) for values in nodes)
+
+
+def reference_start(time, vbg, current, ramp_end, vbg_op, current_op):
+    """Start-up time of the S2D constant-gm reference after the supply ramp.
+
+    The reference has a second, dead state with no current, where every node
+    sits still. So the run reads its whole length unless vbg ends within
+    20 mV and the S2D supply current within 5 % of their operating-point
+    values, and an operating point with under 1 mA in the S2D counts as dead
+    too. Otherwise it is the later of vbg settling within 5 mV and the
+    current within 2 % of their final values.
+    """
+    stop = time[-1]
+    if current_op < DEAD_CURRENT:
+        return stop
+    if abs(final_value(time, vbg) - vbg_op) > VBG_WINDOW:
+        return stop
+    if abs(final_value(time, current) - current_op) > CURRENT_WINDOW * current_op:
+        return stop
+    return max(settle_time(time, vbg, ramp_end),
+               settle_time(time, current, ramp_end, CURRENT_BAND * current_op))
 
 
 def s2d_stack(levels, units=4):
@@ -67,7 +94,9 @@ def s2d_stack(levels, units=4):
 def main():
     folder = run_folder()
     values = parameters(os.path.join(folder, "startup.par"))
-    ramp_end, stop = need(values, "tramp", "tstop")
+    ramp_end, stop, fast_ramp_end, fast_stop = need(values, "tramp", "tstop", "tramp_fast", "tstop_fast")
+    vbg_op, current_op, vbg_fast_op, current_fast_op = need(
+        values, "vbg_op", "is2d_op", "vbg_fast_op", "is2d_fast_op")
     plot = rawfile.read_one(os.path.join(folder, "startup.raw"))
     time = plot.scale
     if time[-1] < stop * (1 - 1e-6):
@@ -94,7 +123,7 @@ def main():
     figure("cm_final_v", cm_final)
     figure("vcmref_v", reference)
     for name in ("xdut.xlna.gate", "xdut.lna_out", "xdut.xbuffer.gp", "xdut.xbuffer.gn",
-                 "ifp", "ifn", "xdut.vbn", "xdut.vgq", "xdut.gp", "xdut.gn"):
+                 "ifp", "ifn", "xdut.vbn", "xdut.vgq", "gp", "gn"):
         label = name.replace("xdut.", "").replace(".", "_")
         figure(f"op_{label}_v", final_value(time, plot[f"v({name})"]))
     figure("s2d_settle_us", 1e6 * worst_settle(time, s2d, ramp_end), 3)
@@ -112,6 +141,22 @@ def main():
     figure("s2d_pair_vds_min_v", min(pair))
     figure("s2d_cascode_vds_min_v", min(cascode))
     figure("idd_ma", -1e3 * final_value(time, plot["i(vsupply)"]), 3)
+
+    # S2D reference start-up, on the 1 us ramp in the high range and on a
+    # 20 ns ramp in the low range
+    ramp = reference_start(time, plot["v(xdut.xs2d.vbg)"], plot["i(vs2d)"],
+                           ramp_end, vbg_op, current_op)
+    fast = rawfile.read_one(os.path.join(folder, "startup_fast.raw"))
+    if fast.scale[-1] < fast_stop * (1 - 1e-6):
+        raise RunError(f"fast startup record stops at {fast.scale[-1]:g} s, not {fast_stop:g} s")
+    quick = reference_start(fast.scale, fast["v(xdut.xs2d.vbg)"], fast["i(vs2d)"],
+                            fast_ramp_end, vbg_fast_op, current_fast_op)
+    figure("s2d_current_op_ma", 1e3 * current_op, 3)
+    figure("s2d_current_end_ma", 1e3 * final_value(time, plot["i(vs2d)"]), 3)
+    figure("s2d_current_fast_end_ma", 1e3 * final_value(fast.scale, fast["i(vs2d)"]), 3)
+    figure("s2d_start_ramp_us", 1e6 * ramp, 3)
+    figure("s2d_start_fast_us", 1e6 * quick, 3)
+    figure("s2d_start_us", 1e6 * max(ramp, quick), 3)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ EMF = 6.3246e-3
 
 
 def conv_record(path, gain_db, lna_db=8.0, s2d_db=12.0, buffer_db=6.0):
-    time = np.arange(0, 300e-9 + 1e-15, 10e-12)
+    time = np.arange(0, 200e-9 + 1e-15, 10e-12)
     rf = lambda amplitude: amplitude * np.cos(2 * np.pi * F_RF * time)
     intermediate = lambda amplitude: amplitude * np.cos(2 * np.pi * 20e6 * time + 0.3)
     half = EMF / 2
@@ -51,7 +51,7 @@ def test_conv_gain_refers_to_half_the_emf(tmp_path):
 
 def test_conv_short_record_fails(tmp_path):
     path = tmp_path / "short.raw"
-    time = np.arange(0, 260e-9, 10e-12)
+    time = np.arange(0, 160e-9, 10e-12)
     write_raw(str(path), ["time", "v(ifp)"], [time, np.sin(time)])
     with pytest.raises(Exception, match="before two windows"):
         conv.range_figures(str(path), F_RF, 20e6, F_LO, EMF)
