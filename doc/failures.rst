@@ -302,3 +302,36 @@ of levels separates it. Ten of the forty slow_hot draws fail the same way.
 The check was kept, because a slope off by more than 0.3 dB/dB cannot tell a
 floor from a product. Still open: a third tone level, and a fit of the
 second- and fourth-order terms with its own residual check.
+
+16 Gain margin at the slow, hot corner with bcs passives
+========================================================
+
+cg_hi_mc read 21.38 dB in its worst draw at slow_hot and 3.7 GHz, 0.38 dB
+over the row. With bcs passives at the same transistor corner (ss, 1.08 V,
+85 C), which the specification leaves open for the mismatch runs, the
+nominal read 21.18 dB at 3.7 GHz and six of twenty draws fell under 21 dB
+(20.57 to 21.36 dB). The stage gains there were LNA 9.0, S2D 2.3, mixer 5.7
+and buffer 4.2 dB against 10.0, 2.4, 7.6 and 8.7 dB at tt, so the self-biased
+buffer loses most. The 3.2 kohm output shunt of the buffer had been chosen to
+hold down the fast corner's gain. At 10 kohm the same point reads 22.91 dB
+(+1.73 dB, all of it in the buffer), and at 6.4 kohm 22.53 dB. The shunt is
+now 10 kohm, which raises the gain at every corner by about as much, so the
+spread in dB is unchanged. The twenty draws at ss, 1.08 V, 85 C with bcs
+passives then read 22.30 to 23.08 dB at 3.7 GHz (``signoff sim
+signoff/crossing_ss_bcs.toml conv --corner ss_low_hot_bcs --samples 20
+--seed 1`` on commit 43df9fe, extracted core, schematic elsewhere).
+
+17 Noise estimate counted gate-side noise at the IF
+===================================================
+
+With the LO held in one phase, the .noise run at the IF output counted every
+source in the circuit at 20 MHz. The two 1 kohm quad-gate bias resistors and
+the rest of the S2D made 59 % of that output noise at tt. In the switching
+quad a differential 20 MHz voltage at the gates leaves at the LO's odd
+harmonics plus and minus 20 MHz, and a common-mode one stays common mode, so
+neither reaches the differential IF. The noise testbench now keeps
+ngspice's per-device noise summary, and meas/noise.py counts at the IF only
+the quad, the load, the CMFB, the compensation, the buffer and the IF load.
+The gate-side sources still count at frf in the RF part. The estimate at tt
+fell from 13.96 to 11.26 dB on the same circuit, and the earlier count is
+still printed (nf_dsb_every_if_source_db).
