@@ -28,6 +28,7 @@ set num_threads=1
 * With a 1 V EMF behind 50 ohm, S11 = 2 v(rfin) - 1.
 ac lin 35 2.0e9 3.7e9
 let s11_curve = db(2*v(rfin) - 1)
+write s11_high.raw s11_curve
 let zin = 50*v(rfin)/(1 - v(rfin))
 let s11_worst = vecmax(s11_curve)
 let rezin = real(zin[length(zin) - 1])
@@ -37,6 +38,7 @@ set rezin_high = "$&rezin"
 alter vgain dc = 0
 ac lin 35 2.0e9 3.7e9
 let s11_curve = db(2*v(rfin) - 1)
+write s11_low.raw s11_curve
 let s11_low = vecmax(s11_curve)
 let s11_worst = s11_low
 if $s11_high > s11_low

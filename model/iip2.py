@@ -1,0 +1,114 @@
+# ==============================================================================
+# iip2.py   model IIP2 of one mismatch draw
+# ==============================================================================
+
+import argparse
+import os
+import sys
+
+from meas.runfiles import RunError, run_folder
+from model import draw, fit, record
+
+IIP2_LIMIT_DBM = 25.0
+DEFAULT_FRF = 3.7e9
+
+# ---- contributors --------------------------------------------------------------
+# Each contributor's figure comes from a record with every other second-order
+# term of the model set to zero. The S2D imbalance path is the common-mode
+# cross term of the quad, so it keeps quad_k2_cm with the common-mode path cut.
+ZERO_IMBALANCE = {"s2d_imb_amp": 0.0, "s2d_imb_phase": 0.0}
+ZERO_QUAD = {"quad_k2_p": 0.0, "quad_k2_n": 0.0}
+ZERO_COMMON = {"quad_k2_cm": 0.0}
+ZERO_PATH = {"cm_to_diff_re": 0.0, "cm_to_diff_im": 0.0}
+ZERO_BUFFER = {"buf_k2": 0.0}
+CONTRIBUTORS = {
+    "quad": {**ZERO_IMBALANCE, **ZERO_COMMON, **ZERO_BUFFER},
+    "s2d_lo": {**ZERO_QUAD, **ZERO_PATH, **ZERO_BUFFER},
+    "cm": {**ZERO_IMBALANCE, **ZERO_QUAD, **ZERO_BUFFER},
+    "buffer": {**ZERO_IMBALANCE, **ZERO_QUAD, **ZERO_COMMON},
+}
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def need_file(name):
+    path = os.environ.get(name, "")
+    if not path or not os.path.isfile(path):
+        raise RunError(f"{name} names no file ({path!r})")
+    return os.path.abspath(path)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--contributors", action="store_true",
+                        help="also run the record once for each IM2 contributor alone")
+    options = parser.parse_args()
+
+    folder = run_folder()
+    header = need_file("SIGNOFF_HEADER")
+    netlist = need_file("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    frf = float(os.environ.get("SIGNOFF_FRF") or DEFAULT_FRF)
+
+    # ---- terms
+    stages = [("start", cpu_seconds())]
+    draw_terms, details = draw.measure_details(header, netlist, folder, frf, corner)
+    stages.append(("draw", cpu_seconds()))
+    nominal = fit.quick_terms(header, netlist, os.path.join(folder, "nominal"), frf, corner)
+    stages.append(("nominal", cpu_seconds()))
+    parameters = dict(nominal)
+    parameters.update(draw_terms)
+    draw.write_terms(os.path.join(folder, "draw_terms.txt"), draw_terms)
+    draw.write_terms(os.path.join(folder, "model_terms.txt"), parameters)
+
+    # ---- record
+    result = record.twotone(parameters, os.path.join(folder, "record"), frf)
+    stages.append(("record", cpu_seconds()))
+    for key in ("iip2_dbm", "iip3_dbm", "im2_slope", "im3_slope"):
+        if key not in result:
+            raise RunError(f"the model record gave no {key}")
+    passed = result["slope_ok"] and result["iip2_dbm"] >= IIP2_LIMIT_DBM
+    if not result["slope_ok"]:
+        print(f"draw counts as a miss: {result.get('slope_error', 'slope check failed')}",
+              file=sys.stderr)
+
+    contributions = {}
+    if options.contributors:
+        for name, zeros in CONTRIBUTORS.items():
+            alone = dict(parameters)
+            alone.update(zeros)
+            found = record.twotone(alone, os.path.join(folder, f"record_{name}"), frf)
+            contributions[name] = found["iip2_dbm"]
+            if not found["slope_ok"]:
+                print(f"{name} alone: {found.get('slope_error', 'slope check failed')}",
+                      file=sys.stderr)
+
+    # ---- figures
+    for name in sorted(parameters):
+        show(name, parameters[name])
+    for name in ("gate_gain", "pin_p", "pin_n"):
+        show(name, details[name])
+    for key in ("iip2_dbm", "iip3_dbm", "im2_slope", "im3_slope"):
+        show(key, result[key])
+    for name, value in contributions.items():
+        show(f"iip2_{name}_dbm", value)
+    show("iip2_ok", 1 if passed else 0)
+    show("cpu_s", cpu_seconds())
+    spent = ", ".join(f"{name} {end - start:.2f} s"
+                      for (_, start), (name, end) in zip(stages, stages[1:]))
+    print(f"CPU by stage: {spent}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, draw.DrawError, fit.FitError, record.RecordError, OSError, ValueError) as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)
