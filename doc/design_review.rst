@@ -41,8 +41,10 @@ marked pending in the sign-off pending list is not yet judged.
      - IIP2 budget by contributor, buffer at L 0.5 um sized for matching,
        common mode held down at 20 MHz, common-mode conversion in the per-draw
        block simulations.
-     - iip2_yield and the quad-width fault (pending, model step); buffer
-       matching from a 20-draw block run.
+     - iip2_yield through the model, whose per-draw block runs read the
+       common-mode-to-differential transfer at 20 MHz; the quad_half_width
+       fault on iip2_model_nominal; buffer matching from a 20-draw block
+       run.
    * - DR3
      - The S2D gates sat at the LNA trip point, leaving its tails without
        headroom at slow_cold.
@@ -53,7 +55,8 @@ marked pending in the sign-off pending list is not yet judged.
      - The model's LO pins drew no current, so its LO swing and gain read high.
      - high
      - The model's LOP and LON pins draw the fitted quad source current.
-     - model_cg_hi and model_cg_lo (pending, model step).
+     - model_cg_hi and model_cg_lo; the model bench prints model and
+       transistor LO peaks, LO phase and quad current side by side.
    * - DR5
      - Switching S2D tails off moved the gain step toward 10 dB.
      - medium
@@ -64,7 +67,7 @@ marked pending in the sign-off pending list is not yet judged.
      - medium
      - Per-corner gain budget with the full rsil spread, gain moved into the
        mirror-biased S2D; conv prints per-stage gains.
-     - cg_hi at every corner; crossings run outside CI (pending).
+     - cg_hi at every corner; ``make crossings`` outside CI.
    * - DR7
      - 0 dBm of LO overdrove the 0.35 V budget, and held-phase benches could
        not pass DC through the balun.
@@ -89,7 +92,8 @@ marked pending in the sign-off pending list is not yet judged.
      - high
      - Quad-gate coupling high-pass at 300 MHz or above; S2D tail impedance
        kept up.
-     - iip2_yield at both band edges (pending, model step).
+     - iip2_yield at both band edges through the model (S2D imbalance with
+       the LO imbalance as a model term); ``make iip2`` on transistors.
    * - DR11
      - The common-mode loop oscillated with the LO on with 10 kohm sense
        resistors.
@@ -100,14 +104,16 @@ marked pending in the sign-off pending list is not yet judged.
    * - DR12
      - Short records read gain low and raise the IIP2 floor.
      - medium
-     - conv discards 200 ns and requires two consecutive 50 ns windows within
-       0.05 dB; two-tone fits carry drift terms.
+     - conv requires two consecutive 50 ns windows within 0.05 dB after the
+       discarded start (200 ns at first, 100 ns since the CI budget of DR23,
+       where the windows agree within 0.01 dB); two-tone fits carry drift
+       terms.
      - pytest cases of the measurement code; conv's settling check.
    * - DR13
      - The IIP2 row named no band edge.
      - medium
      - iip2_yield at both band edges.
-     - iip2_yield (pending, model step).
+     - iip2_yield at 2.0 and 3.7 GHz.
    * - DR14
      - The buffer's bias loop rang near 1.3 MHz against the 2 us start-up row.
      - low
@@ -121,7 +127,7 @@ marked pending in the sign-off pending list is not yet judged.
 A second reading of the plan against the specification raised three more
 cases, each about a part that came after the first circuit (the drawn core,
 the iip2 bench and the Verilog-A model). The first two are now built; the
-third stays on the pending list until the model carries it.
+third came with the model.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +156,9 @@ third stays on the pending list until the model carries it.
      - high
      - The locked iip2_yield row now names all four corners at both band
        edges.
-     - iip2_yield (pending, with the model); on transistors, the twotone
-       rows iip2_nominal at all four corners.
+     - iip2_yield at all four corners through the model, and
+       iip2_model_nominal; on transistors, ``make iip2`` at all four
+       corners.
    * - R3
      - The buffer's own second-order product turns differential through the
        inverters' mismatch and is missing from the IIP2 budget and the model.
@@ -165,7 +172,8 @@ third stays on the pending list until the model carries it.
      - The buffer's differential second-order term goes into the budget, the
        model and each draw's block simulations, and the ten-seed model to
        transistor IIP2 comparison gets a pass limit.
-     - pending key buffer_im2_in_model
+     - buf_k2 in the model and in each draw's block runs (iip2 bench);
+       ``make iip2-compare`` with its 3 dB pass limit.
 
 3 Faults found in the first circuit
 ===================================

@@ -335,3 +335,18 @@ the quad, the load, the CMFB, the compensation, the buffer and the IF load.
 The gate-side sources still count at frf in the RF part. The estimate at tt
 fell from 13.96 to 11.26 dB on the same circuit, and the earlier count is
 still printed (nf_dsb_every_if_source_db).
+
+18 S2D reference starts without its kick device
+===============================================
+
+The startup_s2d row was meant to fail with the reference's start-up device
+disabled. With the gate of XMSUK tied to VSS (tests/faults/s2d_kick_disabled.patch
+applied to a copy, ``make s2d-kick`` on commit 28ecb44), the row still read 0 to 0.166 us on
+the 1 us ramp and 0.077 to 0.339 us on the 20 ns ramp with GAIN low and IREF
+0.3 us late, at all four corners, against 0 to 0.165 us with the device in
+place. The reference found its on state without the kick on both ramps, so
+the planted case is not caught by the testbench as it stands. The power-up
+case of the design review, with the LO running from the start, held the
+mirror off until the kick pulled it down, and it was not reproduced here;
+which node holds the dead state there was not run apart. The case stays on
+the pending list as a listed miss.
