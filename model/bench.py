@@ -5,7 +5,11 @@
 import os
 import sys
 
-import numpy as np
+# One thread for numpy: idle pool threads spun on a loaded machine.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 from meas import spectrum
 from meas.runfiles import figure, run_folder

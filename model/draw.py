@@ -11,6 +11,7 @@ import numpy as np
 
 from meas import rawfile
 from meas.runfiles import RunError, parameters
+from model import fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -19,10 +20,25 @@ TERMS = ("s2d_imb_amp", "s2d_imb_phase",
          "cm_to_diff_re", "cm_to_diff_im", "diff_ohm_re", "diff_ohm_im",
          "buf_k2")
 
+# ---- held conditions -----------------------------------------------------------
+# The terms follow the contract's definitions, with these held conditions:
+#   - the LO pins are held directly by sources, the conducting pin at the
+#     model's held level and the idle pin at its own LO peak (held_levels),
+#   - the quad gates are driven about VGQ by sources referred to it,
+#   - each mixer output is held at its own DC level, the mean of its two
+#     phases' operating points, rather than both at their common mode,
+#   - cm_to_diff, diff_ohm and the gate imbalance come from S-parameters of
+#     each held phase with the gates and outputs free, as means of the phases,
+#   - buf_k2 comes from a DC sweep of the buffer gates in phase P, referred to
+#     the buffer input by its gain at the IF, instead of a two-tone run.
+
 F_IF = 20e6
 QUAD_SPAN = 0.04
 BUFFER_SPAN = 0.06
-LOG_ERRORS = ("Error", "error:", "doAnalyses", "Timestep too small", "simulation(s) aborted")
+# A missing vector is only a warning in ngspice, and would leave a value
+# unwritten, so it fails the run as well.
+LOG_ERRORS = ("Error", "error:", "doAnalyses", "Timestep too small", "simulation(s) aborted",
+              "is not available")
 
 
 class DrawError(Exception):
@@ -30,40 +46,17 @@ class DrawError(Exception):
 
 
 # ---- held LO levels ----------------------------------------------------------
-# LO peaks at LOP and LON (V), the -3 dBm LO through the worst-case balun
-# into the whole circuit with the extracted core, no mismatch (the 100 ns LO
-# run of cmfb_loop). The idle pin of a held phase sits at its own peak.
-LO_PEAK = {
-    "tt":        {2.0e9: (0.2827, 0.2237), 3.7e9: (0.3303, 0.2581)},
-    "slow_hot":  {2.0e9: (0.2931, 0.2340), 3.7e9: (0.3483, 0.2734)},
-    "slow_cold": {2.0e9: (0.2748, 0.2162), 3.7e9: (0.3180, 0.2472)},
-    "fast_cold": {2.0e9: (0.2690, 0.2107), 3.7e9: (0.3090, 0.2387)},
-}
+# The levels come from the model's own LO pin load on the balun, fitted from
+# the first part of the same kit run, by the rule of fit.held_levels: each
+# phase holds the idle pin at its own LO peak and the conducting pin where the
+# two pairs draw twice that side's LO-averaged current. quick_terms gives the
+# same levels to the model as quad_on_p and quad_on_n.
 
-# The conducting side's pin is held at this share of its own LO peak, below
-# VSS. It is the pin level at which a DC hold through 100 ohm draws twice the
-# side's LO-averaged current, read against 100 ns LO transients through the
-# balun at the four corners: LON keeps -0.75 within 1 %, LOP moves with frf.
-SOURCE_SHARE = {2.0e9: (-0.668, -0.755), 3.7e9: (-0.634, -0.749)}
-
-
-def _band_point(table, frf):
-    low, high = sorted(table)
-    if not 0.99 * low <= frf <= 1.01 * high:
-        raise DrawError(f"frf {frf:.4g} Hz lies outside the held-level rule "
-                        f"({low:.3g} to {high:.3g} Hz)")
-    weight = (frf - low) / (high - low)
-    return tuple((1 - weight) * a + weight * b for a, b in zip(table[low], table[high]))
-
-
-def held_levels(corner, frf):
+def held_levels(drive, terms):
     """Pin level of the conducting side and of the idle side, per phase."""
-    if corner not in LO_PEAK:
-        raise DrawError(f"no LO peak for corner {corner!r} (has {', '.join(LO_PEAK)})")
-    peak_p, peak_n = _band_point(LO_PEAK[corner], frf)
-    share_p, share_n = _band_point(SOURCE_SHARE, frf)
-    return {"p": {"on": share_p * peak_p, "idle": peak_n},
-            "n": {"on": share_n * peak_n, "idle": peak_p}}
+    on = fit.held_levels(drive, terms)
+    return {"p": {"on": on["p"], "idle": drive["peak_n"]},
+            "n": {"on": on["n"], "idle": drive["peak_p"]}}
 
 
 # ---- fits and readings -------------------------------------------------------
@@ -106,33 +99,50 @@ def imbalance(gate_p, gate_n):
 
 
 # ---- deck --------------------------------------------------------------------
-# One ngspice run holds each LO phase in turn, the LO pins set by DC sources.
-# An S-parameter analysis gives every small-signal transfer of a phase from
-# one operating point. One DC sweep then drives the quad gates and the buffer
-# gates together while the mixer outputs are held, phase P first, then across
-# to phase N, because the crossing costs fewer Newton iterations than the
-# operating point a second sweep would start from. Bench resistors of 1e12 ohm
-# are switched to 1 mohm by alter to hold or drive a node in the sweep only.
+# One ngspice process with the kit's models runs every analysis of a draw. It
+# is driven through ngspice's pipe mode, because the held levels that its
+# second part needs come from its first part through the model's LO run.
+#
+# First part: an AC run at the IF and the LO with phase P held at a start
+# level, which gives the LO pin admittance, the load copy and the DC levels,
+# and a DC sweep of the LOP pin at two gate voltages for the pin current and
+# the pair gm. Second part: an S-parameter analysis per held phase, and one DC
+# sweep that drives the quad gates and the buffer gates together while the
+# mixer outputs are held, phase P first, then across to phase N, because the
+# crossing costs fewer Newton iterations than another operating point. Bench
+# resistors of 1e12 ohm are switched to 1 mohm by alter to hold or drive a
+# node in the sweeps only.
 
 # Port 1 is the RF source. Each other port meets its node through 1 F, so it
 # carries no DC, and its minus side is VSS or the paired node. The analysis
 # inverts a dense matrix per frequency at a cost that grows steeply with the
 # port count (12 ms at six ports, 56 ms at seven), so the IF output is one
-# differential port and the buffer gates have none.
+# differential port and the buffer gates and LO pins have none.
 PORTS = (("rfin", "rfin", "0"), ("gate_p", "xdut.gp", "0"), ("gate_n", "xdut.gn", "0"),
          ("mix_p", "xdut.mixp", "0"), ("mix_n", "xdut.mixn", "0"), ("out", "ifp", "ifn"))
 PORT = {name: index + 1 for index, (name, _, _) in enumerate(PORTS)}
 PORT_FARAD = 1.0
 
-# The sweep runs a time-like variable over 0 to 3: phase P from 0 to 1, the
-# crossing from 1 to 2, phase N from 2 to 3.
-SWEEP_POINTS = 17
-SWEEP_STEP = 1.0 / (SWEEP_POINTS - 1)
-PHASE_SPAN = {"p": (0.0, 1.0), "n": (2.0, 3.0)}
-SWEEP_END = 3.0
-SMALL_SIGNAL_TIME = {"p": 0.0, "n": 3.0}
+# The gate sweep runs a time-like variable in whole steps, so every point
+# falls exactly on the breaks of its PWL sources: phase P first, the crossing
+# over CROSSING_STEPS steps, then phase N. The rest points hold each phase
+# with the gates at VGQ for its small-signal analysis.
+SWEEP_POINTS = 13
+SWEEP_STEP = 1.0
+CROSSING_STEPS = 4
+PHASE_SPAN = {"p": (0.0, SWEEP_POINTS - 1.0),
+              "n": (SWEEP_POINTS - 1.0 + CROSSING_STEPS, 2 * SWEEP_POINTS - 2.0 + CROSSING_STEPS)}
+SWEEP_END = PHASE_SPAN["n"][1]
+REST = {"p": -2.0, "n": SWEEP_END + 2.0}
 
-DECK = """docmixfe per-draw second-order terms
+# The first part holds phase P at START_HOLD with the idle pin above any LO
+# peak, as the nominal fit does, and sweeps LOP over the LO swing.
+START_HOLD = -0.2
+IDLE_HOLD = 0.35
+SOURCE_LOW, SOURCE_HIGH, SOURCE_STEP = -0.4, 0.4, 0.04
+GATE_STEP = 0.004
+
+DECK = """docmixfe per-draw terms, transistors
 .include {header}
 .include {netlist}
 .include {root}/circuit/docmixfe.sp
@@ -149,18 +159,28 @@ Vrf     rfin       0        dc 0 ac 0 portnum 1 z0 50
 
 * ---- observation and injection ports ------------------------------------------
 {ports}
-* ---- sweep variable, LO pins held in each phase ------------------------------------
-Vtime   time       0        0
-Bphase  phase      0        V = pwl(v(time), -1,0, 1,0, 2,1, 4,1)
-Bsweep  sweep      0        V = pwl(v(time), -1,-1, 0,-1, 1,1, 2,-1, 3,1, 4,1)
-Bhold_p lop        0        V = {pin_p_p:.6f} + {pin_p_step:.6f}*v(phase)
-Bhold_n lon        0        V = {pin_n_p:.6f} + {pin_n_step:.6f}*v(phase)
+* ---- sweep variable -------------------------------------------------------------
+Vtime   time       0        {rest_p:g}
+Bphase  phase      0        V = pwl(v(time), {phase_points})
+Bsweep  sweep      0        V = pwl(v(time), {sweep_points})
+
+* ---- LO pins, held at each phase's levels ------------------------------------------
+Vlop_p  lop_p      0        {start:g}
+Vlop_n  lop_n      0        {idle:g}
+Vlon_p  lon_p      0        {idle:g}
+Vlon_n  lon_n      0        {start:g}
+Bhold_p hold_p     0        V = v(lop_p) + (v(lop_n) - v(lop_p))*v(phase)
+Bhold_n hold_n     0        V = v(lon_p) + (v(lon_n) - v(lon_p))*v(phase)
+Vpin_p  lop        hold_p   dc 0 ac 0
+Vpin_n  lon        hold_n   dc 0 ac 0
 
 * ---- swept drives: quad gates about VGQ, buffer gates about their bias --------
 * Each gate drive returns its current into the node it is referred to, so the
 * mismatched gate resistors pull no DC out of VGQ while the gates are swept.
-Egate_p gate_p     xdut.vgq sweep 0 {quad_half}
-Egate_n gate_n     xdut.vgq sweep 0 {quad_minus}
+Voffset offset     0        0
+Bdrive  drive      0        V = {quad_span}*v(sweep) + v(offset)
+Egate_p gate_p     xdut.vgq drive 0 0.5
+Egate_n gate_n     xdut.vgq drive 0 -0.5
 Rgate_p gate_p     xdut.gp  1e12
 Rgate_n gate_n     xdut.gn  1e12
 Vrest_p rest_p     0        0.5
@@ -170,15 +190,19 @@ Ebuf_n  buffer_n   rest_n   sweep 0 {buffer_minus}
 Rbuf_p  buffer_p   xdut.xbuffer.gp 1e12
 Rbuf_n  buffer_n   xdut.xbuffer.gn 1e12
 
-* ---- mixer outputs held in the sweep -------------------------------------------------
+* ---- mixer outputs held in the sweeps -----------------------------------------------
 Vmix_p  mix_p      0        0.6
 Vmix_n  mix_n      0        0.6
 Rmix_p  mix_p      xdut.mixp 1e12
 Rmix_n  mix_n      xdut.mixn 1e12
 
-* ---- device under test and IF load -------------------------------------------
+* ---- device under test, IF load and a load copy for its impedance -------------
 Xdut    rfin lop lon ifp ifn gain iref vdd 0        docmixfe
 Xload   ifp ifn 0                                   if_load
+Icopy_p 0       copy_p      dc 0 ac 0
+Icopy_n 0       copy_n      dc 0 ac 0
+Xcopy   copy_p copy_n 0                             if_load
+Rcopy   copy_n  0           1e12
 
 .control
 set num_threads=1
@@ -188,53 +212,103 @@ set num_threads=1
 * fewer iterations than the default 10 over the four corners, and source
 * stepping alone failed at slow_cold.
 option keepopinfo noopiter gminfactor=3
-echo "frf = {frf:.6e}" > {terms}
-{small_signal}
-* ---- mixer outputs at the mean of the two phases' levels ---------------------------
-let mix_p = ($mix_p_p + $mix_p_n)/2
-let mix_n = ($mix_n_p + $mix_n_n)/2
-echo "mix_p = $&mix_p" >> {terms}
-echo "mix_n = $&mix_n" >> {terms}
+.endc
+.end
+"""
+
+FIRST_PART = """* ---- pin admittance, load copy and DC levels, phase P at the start level
+alter vpin_p ac = 1
+alter vpin_n ac = -1
+alter icopy_p ac = 1
+alter icopy_n ac = -1
+ac lin 3 {fif:.6e} {flo:.6e}
+write pins.raw i(vpin_p) i(vpin_n) v(copy_p) v(copy_n)
+alter vpin_p ac = 0
+alter vpin_n ac = 0
+alter icopy_p ac = 0
+alter icopy_n ac = 0
+setplot {op_plot}
+let mix_p = v(xdut.mixp)
+let mix_n = v(xdut.mixn)
+let if_p = v(ifp)
+let if_n = v(ifn)
+let iref_v = v(iref)
+let supply_a = i(vsupply)
+echo "mix_p = $&mix_p" > {values}
+echo "mix_n = $&mix_n" >> {values}
+echo "if_p = $&if_p" >> {values}
+echo "if_n = $&if_n" >> {values}
+echo "iref_v = $&iref_v" >> {values}
+echo "supply_a = $&supply_a" >> {values}
 alter vmix_p dc = $&mix_p
 alter vmix_n dc = $&mix_n
-alter vrest_p dc = $rest_p
-alter vrest_n dc = $rest_n
+
+* ---- LOP sweep at two gate voltages, gates and outputs forced
+alter rmix_p = 1m
+alter rmix_n = 1m
+alter rgate_p = 1m
+alter rgate_n = 1m
+dc vlop_p {low:g} {high:g} {step:g} voffset {minus:g} {plus:g} {pair:g}
+write source.raw i(vpin_p) i(vmix_p) i(vmix_n)
+alter rmix_p = 1e12
+alter rmix_n = 1e12
+alter rgate_p = 1e12
+alter rgate_n = 1e12
+echo "first = 1" >> {values}
+"""
+
+HOLD = """* ---- held levels
+alter vlop_p dc = {lop_p:.6f}
+alter vlon_p dc = {lon_p:.6f}
+alter vlop_n dc = {lop_n:.6f}
+alter vlon_n dc = {lon_n:.6f}
+"""
+
+SMALL_SIGNAL = """* ---- phase {phase}, small signal
+alter vtime dc = {time:g}
+sp lin 3 {fif:.6e} {frf:.6e}
+write sp_{phase}.raw {impedances}
+setplot {op_plot}
+let mix_p = v(xdut.mixp)
+let mix_n = v(xdut.mixn)
+let rest_p = v(xdut.xbuffer.gp)
+let rest_n = v(xdut.xbuffer.gn)
+let pin = v(lo{phase})
+echo "mix_p_{phase} = $&mix_p" >> {values}
+echo "mix_n_{phase} = $&mix_n" >> {values}
+echo "pin_{phase} = $&pin" >> {values}
+set mix_p_{phase} = "$&mix_p"
+set mix_n_{phase} = "$&mix_n"
+set rest_p_{phase} = "$&rest_p"
+set rest_n_{phase} = "$&rest_n"
+"""
+
+# Each output is held at its own level, the mean of the two phases, and each
+# buffer gate at its own bias. The sweep's own tolerance is tightened, because
+# the few steps of the crossing otherwise leave the first phase N points a few
+# nA off, which the polynomial fits refuse.
+GATE_SWEEP = """* ---- gate sweep, both phases
+let mix_p = ($mix_p_p + $mix_p_n)/2
+let mix_n = ($mix_n_p + $mix_n_n)/2
+echo "mix_p = $&mix_p" >> {values}
+echo "mix_n = $&mix_n" >> {values}
+alter vmix_p dc = $&mix_p
+alter vmix_n dc = $&mix_n
+alter vrest_p dc = $rest_p_p
+alter vrest_n dc = $rest_n_p
 alter rmix_p = 1m
 alter rmix_n = 1m
 alter rgate_p = 1m
 alter rgate_n = 1m
 alter rbuf_p = 1m
 alter rbuf_n = 1m
-
-* ---- DC sweep, both phases -------------------------------------------------------------
-dc vtime 0 {end:g} {step:.6f}
+option reltol=1e-6
+dc vtime 0 {end:g} {step:g}
 let drain_p = -i(vmix_p)
 let drain_n = -i(vmix_n)
 let out = v(ifp) - v(ifn)
 write dc.raw drain_p drain_n out
-echo "finished = 1" >> {terms}
-.endc
-.end
-"""
-
-SMALL_SIGNAL = """
-* ---- phase {phase}, small signal --------------------------------------------------
-alter vtime dc = {time:g}
-sp lin 3 {fif:.6e} {frf:.6e}
-write sp_{phase}.raw {impedances}
-setplot op{index}
-let mix_p = v(xdut.mixp)
-let mix_n = v(xdut.mixn)
-let rest_p = v(xdut.xbuffer.gp)
-let rest_n = v(xdut.xbuffer.gn)
-let pin = v(lo{phase})
-echo "mix_p_{phase} = $&mix_p" >> {terms}
-echo "mix_n_{phase} = $&mix_n" >> {terms}
-echo "pin_{phase} = $&pin" >> {terms}
-set mix_p_{phase} = "$&mix_p"
-set mix_n_{phase} = "$&mix_n"
-set rest_p = "$&rest_p"
-set rest_n = "$&rest_n"
+echo "finished = 1" >> {values}
 """
 
 
@@ -243,31 +317,50 @@ def impedance_names():
             for column in range(1, len(PORTS) + 1)]
 
 
-def deck_text(header, netlist, frf, levels, terms_file="draw.par"):
+def _pwl(points):
+    return ", ".join(f"{time:.12g},{value:g}" for time, value in points)
+
+
+def deck_text(header, netlist):
     ports = "".join(f"Vport{index} port{index} {minus} dc 0 ac 0 portnum {index} z0 1e9\n"
                     f"Cport{index} port{index} {plus} {PORT_FARAD:g}\n"
                     for index, (_, plus, minus) in enumerate(PORTS[1:], start=2))
-    pin_p = (levels["p"]["on"], levels["n"]["idle"])
-    pin_n = (levels["p"]["idle"], levels["n"]["on"])
-    small_signal = [SMALL_SIGNAL.format(phase=phase, index=index, time=SMALL_SIGNAL_TIME[phase],
-                                        fif=F_IF, frf=frf, terms=terms_file,
-                                        impedances=" ".join(impedance_names()))
-                    for index, phase in enumerate("pn", start=1)]
+    end_p, start_n = PHASE_SPAN["p"][1], PHASE_SPAN["n"][0]
+    phase = [(REST["p"] - 1, 0), (end_p, 0), (start_n, 1), (REST["n"] + 1, 1)]
+    sweep = [(REST["p"] - 1, 0), (REST["p"], 0), (0, -1), (end_p, 1), (start_n, -1),
+             (SWEEP_END, 1), (REST["n"], 0), (REST["n"] + 1, 0)]
     return DECK.format(header=os.path.abspath(header), netlist=os.path.abspath(netlist), root=ROOT,
-                       ports=ports, pin_p_p=pin_p[0], pin_p_step=pin_p[1] - pin_p[0],
-                       pin_n_p=pin_n[0], pin_n_step=pin_n[1] - pin_n[0],
-                       quad_half=QUAD_SPAN / 2, quad_minus=-QUAD_SPAN / 2,
-                       buffer_half=BUFFER_SPAN / 2, buffer_minus=-BUFFER_SPAN / 2,
-                       terms=terms_file, frf=frf, small_signal="".join(small_signal),
-                       end=SWEEP_END, step=SWEEP_STEP)
+                       ports=ports, rest_p=REST["p"], phase_points=_pwl(phase),
+                       sweep_points=_pwl(sweep), start=START_HOLD, idle=IDLE_HOLD,
+                       quad_span=QUAD_SPAN, buffer_half=BUFFER_SPAN / 2,
+                       buffer_minus=-BUFFER_SPAN / 2)
 
 
-# ---- run and read --------------------------------------------------------------
+def first_part(frf, values="draw.par"):
+    # keepopinfo names each operating point plot op1, op2 and so on
+    return FIRST_PART.format(fif=F_IF, flo=frf - F_IF, op_plot="op1", values=values,
+                             low=SOURCE_LOW, high=SOURCE_HIGH, step=SOURCE_STEP,
+                             minus=-GATE_STEP, plus=GATE_STEP, pair=2 * GATE_STEP)
+
+
+def second_part(frf, levels, values="draw.par"):
+    lines = [HOLD.format(lop_p=levels["p"]["on"], lon_p=levels["p"]["idle"],
+                         lop_n=levels["n"]["idle"], lon_n=levels["n"]["on"])]
+    for index, phase in enumerate("pn", start=2):
+        lines.append(SMALL_SIGNAL.format(phase=phase, time=REST[phase], fif=F_IF, frf=frf,
+                                         impedances=" ".join(impedance_names()),
+                                         op_plot=f"op{index}", values=values))
+    lines.append(GATE_SWEEP.format(values=values, end=SWEEP_END, step=SWEEP_STEP))
+    return "".join(lines)
+
+
+# ---- ngspice session -------------------------------------------------------------
 
 QUAD_BOUND = 1e-5
 COMMON_BOUND = 1e-3
 BUFFER_BOUND = 1e-4
 BUFFER_ORDER = 5
+MARK = "@@draw_step"
 
 
 def check_log(text, source):
@@ -277,31 +370,88 @@ def check_log(text, source):
                 raise DrawError(f"{source} failed: {line.strip()}")
 
 
-def run_ngspice(deck, folder, log_name):
-    log_path = os.path.join(folder, log_name)
-    try:
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        with open(log_path, errors="replace") as log:
-            text = log.read()
-    except OSError as error:
-        raise DrawError(f"cannot run ngspice on {deck}: {error.strerror}") from error
-    check_log(text, f"ngspice run {deck} (log {log_path})")
-    if result.returncode != 0:
-        raise DrawError(f"ngspice run {deck} exited with {result.returncode} (log {log_path})")
+class Session:
+    """ngspice in pipe mode on one deck; every reply is logged and checked."""
+
+    def __init__(self, deck, folder, log_name):
+        self.folder = folder
+        self.log_path = os.path.join(folder, log_name)
+        self.count = 0
+        try:
+            self.log = open(self.log_path, "w")
+            self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, errors="replace")
+        except OSError as error:
+            raise DrawError(f"cannot run ngspice on {deck}: {error.strerror}") from error
+        self.deck = deck
+
+    def send(self, commands):
+        """Runs control lines and returns their output once ngspice has done them."""
+        self.count += 1
+        mark = f"{MARK}{self.count}"
+        lines = [line for line in commands.splitlines() if line.strip() and not line.startswith("*")]
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise DrawError(f"ngspice on {self.deck} stopped taking commands "
+                            f"(log {self.log_path})") from error
+        reply = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(reply))
+                self.log.flush()
+                raise DrawError(f"ngspice on {self.deck} ended before step {self.count} "
+                                f"(log {self.log_path})")
+            if line.strip() == mark:
+                break
+            reply.append(line)
+        text = "".join(reply)
+        self.log.write(text)
+        self.log.flush()
+        check_log(text, f"ngspice run {self.deck} (log {self.log_path})")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        rest = self.process.stdout.read()
+        code = self.process.wait()
+        self.log.write(rest)
+        self.log.close()
+        check_log(rest, f"ngspice run {self.deck} (log {self.log_path})")
+        if code != 0:
+            raise DrawError(f"ngspice run {self.deck} exited with {code} (log {self.log_path})")
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
 
 
-def read_values(path):
-    """Scalar results of the deck, which must have reached its last line."""
+def read_values(path, first_only=False):
+    """Scalar results of the run, which must have reached the end of its part."""
     try:
         values = parameters(path)
     except RunError as error:
         raise DrawError(str(error)) from error
-    if values.get("finished") != 1:
-        raise DrawError(f"{path}: the draw deck stopped before its last step")
-    missing = [f"{name}_{phase}" for name in ("mix_p", "mix_n", "pin") for phase in "pn"
-               if f"{name}_{phase}" not in values]
+    names = ["mix_p", "mix_n", "if_p", "if_n", "iref_v", "supply_a"]
+    if first_only:
+        marker = "first"
+    else:
+        marker = "finished"
+        names += [f"{name}_{phase}" for name in ("mix_p", "mix_n", "pin") for phase in "pn"]
+    if values.get(marker) != 1:
+        raise DrawError(f"{path}: the draw run stopped before the end of its "
+                        f"{'first' if first_only else 'last'} step")
+    missing = [name for name in names if name not in values]
     if missing:
         raise DrawError(f"{path} lacks {', '.join(missing)}")
     return values
@@ -340,6 +490,40 @@ def read_sweeps(path, names=("i(drain_p)", "i(drain_n)", "out")):
     return phases
 
 
+def read_source_sweep(path):
+    """LOP pin current and pair gm against the pin voltage, phase P held."""
+    plot = _plot(path)
+    voltage = np.real(plot.scale)
+    source = np.real(_vector(plot, path, "i(vpin_p)"))
+    drain = -(np.real(_vector(plot, path, "i(vmix_p)")) - np.real(_vector(plot, path, "i(vmix_n)")))
+    half = voltage.size // 2
+    if voltage.size % 2 or half < 10 or not np.allclose(voltage[:half], voltage[half:]):
+        raise DrawError(f"{path} does not hold one pin sweep at two gate voltages")
+    return {"voltage": voltage[:half], "current": 0.5 * (source[:half] + source[half:]),
+            "gm": (drain[half:] - drain[:half]) / (2 * GATE_STEP)}
+
+
+def read_pins(path, frf):
+    """Mean LO pin capacitance at the LO and the load copy's impedance at the IF."""
+    plot = _plot(path)
+    freqs = np.real(plot.scale)
+    found = {}
+    for label, target in (("if", F_IF), ("lo", frf - F_IF)):
+        index = int(np.argmin(np.abs(freqs - target)))
+        if abs(freqs[index] - target) > 1e-6 * target:
+            raise DrawError(f"{path}: no point at {target:.4g} Hz")
+        found[label] = index
+    omega = 2 * math.pi * (frf - F_IF)
+    # the series source's current leaves the pin it drives
+    on = (-_vector(plot, path, "i(vpin_p)")[found["lo"]] / 1.0).imag / omega
+    off = (-_vector(plot, path, "i(vpin_n)")[found["lo"]] / -1.0).imag / omega
+    if on <= 0 or off <= 0:
+        raise DrawError(f"LO pin capacitance {on:.4g} F (on) and {off:.4g} F (off) is not positive")
+    z_load = complex(_vector(plot, path, "v(copy_p)")[found["if"]]
+                     - _vector(plot, path, "v(copy_n)")[found["if"]])
+    return {"lo_c": 0.5 * (on + off), "z_load": z_load}
+
+
 def read_impedances(path, frf):
     """Impedance matrix at the IF and at frf, ports numbered from 1."""
     plot = _plot(path)
@@ -369,9 +553,12 @@ def phase_transfers(matrices):
         - at_if[mix_n, mix_p] + (at_if[mix_n, mix_n] - series)
     return {"gate_p": rf[gate_p, rfin] / drive,
             "gate_n": rf[gate_n, rfin] / drive,
+            "y_in": 1 / rf[rfin, rfin],
+            "gain_hi": (rf[gate_p, rfin] - rf[gate_n, rfin]) / rf[rfin, rfin],
             "cm_to_diff": at_if[out, mix_p] + at_if[out, mix_n],
             "diff_ohm": at_if[out, mix_p] - at_if[out, mix_n],
             "mix_ohm": mix_diff,
+            "out_ohm": at_if[out, out] - series,
             "buffer_if": (at_if[out, mix_p] - at_if[out, mix_n]) / mix_diff}
 
 
@@ -392,64 +579,110 @@ def buffer_k2(drive, out, buffer_if):
     input coupling at the IF, the buffer's IF gain over its gain from the gates.
     """
     gate = BUFFER_SPAN * np.asarray(drive)
-    fit = fit_polynomial(gate, out, BUFFER_ORDER, BUFFER_BOUND)
-    if fit[1] == 0:
+    fit_ = fit_polynomial(gate, out, BUFFER_ORDER, BUFFER_BOUND)
+    if fit_[1] == 0:
         raise DrawError("the buffer output does not move with its gates")
-    coupling = abs(buffer_if) / abs(fit[1])
-    return {"buffer_gain": float(np.sign(fit[1])) * abs(buffer_if), "buffer_coupling": coupling,
-            "buf_k2": fit[2] * coupling ** 2}
+    coupling = abs(buffer_if) / abs(fit_[1])
+    return {"buffer_gain": float(np.sign(fit_[1])) * abs(buffer_if), "buffer_coupling": coupling,
+            "buf_k2": fit_[2] * coupling ** 2}
 
+
+# ---- draw ----------------------------------------------------------------------
 
 def measure(header, netlist, folder, frf, corner=None):
-    """Per-draw terms of the contract for one mismatch draw, from one ngspice run."""
-    return measure_details(header, netlist, folder, frf, corner)[0]
+    """Per-draw terms of the contract for one mismatch draw, from one kit run."""
+    return measure_all(header, netlist, folder, frf)[0]
 
 
 def measure_details(header, netlist, folder, frf, corner=None):
     """The terms, and the gate gain, held levels and transfers behind them."""
-    corner = corner or os.environ.get("SIGNOFF_CORNER", "")
-    levels = held_levels(corner, frf)
+    terms, _, details = measure_all(header, netlist, folder, frf)
+    return terms, details
+
+
+def _clear(folder):
+    for stale in ("draw.par", "pins.raw", "source.raw", "dc.raw", "sp_p.raw", "sp_n.raw",
+                  "model_lo.raw"):
+        path = os.path.join(folder, stale)
+        if os.path.exists(path):
+            os.remove(path)
+
+
+def measure_all(header, netlist, folder, frf):
+    """Per-draw terms, the nominal model terms and the details behind both.
+
+    One ngspice run with the kit's models gives them all. Its first part
+    yields the LO pin load, from which the model's LO run sets the held
+    levels of its second part.
+    """
+    os.makedirs(folder, exist_ok=True)
+    vdd = fit.vdd_of(header)
     deck = os.path.join(folder, "draw.sp")
     with open(deck, "w") as handle:
-        handle.write(deck_text(header, netlist, frf, levels))
-    for stale in ("draw.par", "dc.raw", "sp_p.raw", "sp_n.raw"):
-        if os.path.exists(os.path.join(folder, stale)):
-            os.remove(os.path.join(folder, stale))
-    run_ngspice("draw.sp", folder, "draw.log")
-    values = read_values(os.path.join(folder, "draw.par"))
+        handle.write(deck_text(header, netlist))
+    _clear(folder)
+    values_path = os.path.join(folder, "draw.par")
 
+    session = Session("draw.sp", folder, "draw.log")
+    try:
+        session.send("")
+        session.send(first_part(frf))
+        first = read_values(values_path, first_only=True)
+        pins = read_pins(os.path.join(folder, "pins.raw"), frf)
+        sweep = read_source_sweep(os.path.join(folder, "source.raw"))
+        lo_terms, fits = fit.lo_terms_of(sweep, pins["lo_c"], frf, vdd)
+        drive = fit.lo_drive(lo_terms, folder, frf, vdd)
+        levels = held_levels(drive, lo_terms)
+        session.send(second_part(frf, levels))
+        session.close()
+    except (DrawError, fit.FitError):
+        session.stop()
+        raise
+    values = read_values(values_path)
+
+    # ---- per-draw terms
     sweeps = read_sweeps(os.path.join(folder, "dc.raw"))
     phases = {}
     for phase in "pn":
         transfers = phase_transfers(read_impedances(os.path.join(folder, f"sp_{phase}.raw"), frf))
-        drive, (drain_p, drain_n, out) = sweeps[phase]
-        transfers.update(quad_terms(drive, drain_p, drain_n))
-        transfers.update(buffer_k2(drive, out, transfers["buffer_if"]))
+        drive_, (drain_p, drain_n, out) = sweeps[phase]
+        transfers.update(quad_terms(drive_, drain_p, drain_n))
+        transfers.update(buffer_k2(drive_, out, transfers["buffer_if"]))
         phases[phase] = transfers
 
-    gate_p = (phases["p"]["gate_p"] + phases["n"]["gate_p"]) / 2
-    gate_n = (phases["p"]["gate_n"] + phases["n"]["gate_n"]) / 2
+    def mean(key):
+        return (phases["p"][key] + phases["n"][key]) / 2
+
+    gate_p, gate_n = mean("gate_p"), mean("gate_n")
     amplitude, phase = imbalance(gate_p, gate_n)
-    cm_to_diff = (phases["p"]["cm_to_diff"] + phases["n"]["cm_to_diff"]) / 2
-    diff_ohm = (phases["p"]["diff_ohm"] + phases["n"]["diff_ohm"]) / 2
+    cm_to_diff, diff_ohm = mean("cm_to_diff"), mean("diff_ohm")
     terms = {"s2d_imb_amp": amplitude, "s2d_imb_phase": phase,
              "quad_gm_p": phases["p"]["gm"], "quad_gm_n": phases["n"]["gm"],
              "quad_k2_p": phases["p"]["k2"], "quad_k2_n": phases["n"]["k2"],
-             "quad_k2_cm": (phases["p"]["k2_cm"] + phases["n"]["k2_cm"]) / 2,
+             "quad_k2_cm": mean("k2_cm"),
              "cm_to_diff_re": cm_to_diff.real, "cm_to_diff_im": cm_to_diff.imag,
              "diff_ohm_re": diff_ohm.real, "diff_ohm_im": diff_ohm.imag,
              "buf_k2": phases["p"]["buf_k2"]}
-    extras = {"gate_gain": abs(gate_p - gate_n), "buffer_gain": phases["p"]["buffer_gain"],
-              "buffer_coupling": phases["p"]["buffer_coupling"],
-              "mix_ohm_re": ((phases["p"]["mix_ohm"] + phases["n"]["mix_ohm"]) / 2).real,
-              "mix_ohm_im": ((phases["p"]["mix_ohm"] + phases["n"]["mix_ohm"]) / 2).imag}
-    for phase in "pn":
-        extras[f"pin_{phase}"] = values[f"pin_{phase}"]
-        extras[f"quad_k2_cm_{phase}"] = phases[phase]["k2_cm"]
-    for name, value in list(terms.items()) + list(extras.items()):
+    details = {"gate_gain": abs(gate_p - gate_n), "buffer_gain": phases["p"]["buffer_gain"],
+               "buffer_coupling": phases["p"]["buffer_coupling"],
+               "mix_ohm_re": mean("mix_ohm").real, "mix_ohm_im": mean("mix_ohm").imag,
+               "lo_peak_p": drive["peak_p"], "lo_peak_n": drive["peak_n"]}
+    for phase_ in "pn":
+        details[f"pin_{phase_}"] = values[f"pin_{phase_}"]
+        details[f"quad_k2_cm_{phase_}"] = phases[phase_]["k2_cm"]
+    for name, value in list(terms.items()) + list(details.items()):
         if not math.isfinite(value):
             raise DrawError(f"{name} is not finite")
-    return terms, extras
+
+    # ---- nominal terms of the same run
+    small = {"y_in": phases["p"]["y_in"], "gain_hi": phases["p"]["gain_hi"],
+             "gate_ratio": gate_p / gate_n, "z_mix": mean("mix_ohm"), "diff_ohm": diff_ohm,
+             "z_out_loaded": mean("out_ohm"), "z_load": pins["z_load"],
+             "gm_p": phases["p"]["gm"], "gm_n": phases["n"]["gm"]}
+    nominal = fit.quick_set(lo_terms, {"p": levels["p"]["on"], "n": levels["n"]["on"]},
+                            small, first, vdd)
+    details.update(fits)
+    return terms, nominal, details
 
 
 def write_terms(path, terms):

@@ -726,16 +726,71 @@ def imbalance(gate_ratio):
     return float(amplitude), phase
 
 
+def lo_terms_of(sweep, lo_c, frf, vdd):
+    """LO pin load and switching terms from one pair's pin sweep.
+
+    sweep holds the pin voltage, the pair current and the pair gm, phase N's
+    gm turned positive, so both sides fit one switching shape.
+    """
+    source = fit_source_current(sweep["voltage"], sweep["current"])
+    switching = fit_switching(sweep["voltage"], sweep["gm"])
+    terms = {"f_rf": frf, "f_if": F_IF, "vdd_model": vdd, "lo_c": lo_c}
+    terms.update({key: source[key] for key in ("lo_ispec", "lo_vp", "lo_slope")})
+    terms.update({key: switching[key] for key in ("sw_vp", "sw_slope")})
+    return terms, {"source_fit_rms": source["rms"], "switching_fit_rms": switching["rms"]}
+
+
+def quick_set(lo_terms, on, small, levels, vdd):
+    """Nominal terms of a draw's own kit run, at its held levels.
+
+    small holds the phase P input admittance and gate gain, the gate ratio,
+    the mixer output, IF transfer and loaded output impedances as means of
+    the two phases, the load's own impedance and each phase's quad gm.
+    """
+    terms = dict(lo_terms)
+    terms["quad_on_p"], terms["quad_on_n"] = on["p"], on["n"]
+    terms.update(input_terms(small["y_in"], terms["f_rf"]))
+    terms["rf_gain_hi"] = abs(small["gain_hi"])
+    terms["s2d_imb_amp"], terms["s2d_imb_phase"] = imbalance(small["gate_ratio"])
+    terms["quad_gm_p"], terms["quad_gm_n"] = small["gm_p"], small["gm_n"]
+    if terms["quad_gm_p"] <= 0 or terms["quad_gm_n"] >= 0:
+        raise FitError("held-phase quad gm has the wrong sign "
+                       f"(phase P {terms['quad_gm_p']:.4g}, phase N {terms['quad_gm_n']:.4g} A/V)")
+    terms["diff_ohm_re"], terms["diff_ohm_im"] = small["diff_ohm"].real, small["diff_ohm"].imag
+    output = output_terms(small["z_mix"], small["diff_ohm"], small["z_out_loaded"], small["z_load"])
+    output.pop("buf_phase_error_deg")
+    terms.update(output)
+    terms["if_dc"] = 0.5 * (levels["if_p"] + levels["if_n"])
+    terms["iref_g"] = 50e-6 / levels["iref_v"]
+    terms["vdd_g"] = -levels["supply_a"] / vdd
+    return terms
+
+
 def quick_terms(header, netlist, folder, frf, corner, full=False, details=None):
     """Nominal model terms for a two-tone record, from AC and DC runs only.
 
     Returns a dict of docmixfe_va parameters and vdd_model, the supply they
     hold at. The held levels quad_on_p and quad_on_n are the LO pin voltages
-    where quad_gm_p and quad_gm_n hold. The quick set leaves the second-order
-    terms (quad_k2_*, cm_to_diff_*) at zero for a draw to fill, and leaves out
-    compression and noise; full adds them, with the nominal second-order terms.
-    details, when a dict, receives the intermediate figures.
+    where quad_gm_p and quad_gm_n hold.
+
+    The quick set comes from the one kit run of model/draw.py, which also
+    measures a draw's second-order terms at the same held levels; it holds
+    the high range only (rf_gain_lo is left to the full set) and leaves out
+    compression and noise. full runs the held-level grid instead and adds
+    the low range, compression inputs, noise and the nominal second-order
+    terms. details, when a dict, receives the intermediate figures.
     """
+    if not full:
+        from model import draw
+        _, terms, found = draw.measure_all(header, netlist, folder, frf)
+        if details is not None:
+            details.update(found)
+        return terms
+    return full_terms(header, netlist, folder, frf, corner, details)
+
+
+def full_terms(header, netlist, folder, frf, corner, details=None):
+    """Full nominal terms from the held-level grid, as the model bench fits them."""
     os.makedirs(folder, exist_ok=True)
     kit_init(folder, header)
     details = {} if details is None else details
@@ -743,10 +798,10 @@ def quick_terms(header, netlist, folder, frf, corner, full=False, details=None):
     details["corner"] = corner
 
     levels = operating(header, netlist, folder)
-    states, sweeps, noise = held(header, netlist, folder, frf, levels, full)
+    states, sweeps, noise = held(header, netlist, folder, frf, levels, True)
 
     # LO pin load and switching
-    sides = source_sweeps(folder, full)
+    sides = source_sweeps(folder, True)
     source, switching = lo_terms(sides)
     terms = {"f_rf": frf, "f_if": F_IF, "vdd_model": vdd}
     terms.update({key: source[key] for key in ("lo_ispec", "lo_vp", "lo_slope")})
@@ -770,30 +825,23 @@ def quick_terms(header, netlist, folder, frf, corner, full=False, details=None):
     details["emf_to_gates"] = rf("emf_to_gates")
 
     # quad at the held levels
-    if full:
-        for key in ("gm", "k2", "k3", "k2_cm"):
-            for side in "pn":
-                details[f"{key}_{side}"] = interpolate([item[key] for item in sweeps[side]], on[side])
-        terms["quad_gm_p"], terms["quad_gm_n"] = details["gm_p"], details["gm_n"]
-        terms["quad_k2_p"], terms["quad_k2_n"] = details["k2_p"], details["k2_n"]
-        terms["quad_k2_cm"] = 0.5 * (details["k2_cm_p"] + details["k2_cm_n"])
-    else:
-        # the gm of the source sweeps, the second-order terms left to the draw
-        for side, sign in (("p", 1.0), ("n", -1.0)):
-            terms[f"quad_gm_{side}"] = sign * float(np.interp(on[side], sides[side]["voltage"],
-                                                              sides[side]["gm"]))
+    for key in ("gm", "k2", "k3", "k2_cm"):
+        for side in "pn":
+            details[f"{key}_{side}"] = interpolate([item[key] for item in sweeps[side]], on[side])
+    terms["quad_gm_p"], terms["quad_gm_n"] = details["gm_p"], details["gm_n"]
+    terms["quad_k2_p"], terms["quad_k2_n"] = details["k2_p"], details["k2_n"]
+    terms["quad_k2_cm"] = 0.5 * (details["k2_cm_p"] + details["k2_cm_n"])
     if terms["quad_gm_p"] <= 0 or terms["quad_gm_n"] >= 0:
         raise FitError("held-phase quad gm has the wrong sign "
                        f"(phase P {terms['quad_gm_p']:.4g}, phase N {terms['quad_gm_n']:.4g} A/V)")
 
     # mixer output, common-mode path and buffer, mean of the two phases
-    keys = ["z_mix", "diff_ohm", "z_out_loaded", "z_load"] + (["cm_to_diff"] if full else [])
+    keys = ["z_mix", "diff_ohm", "z_out_loaded", "z_load", "cm_to_diff"]
     averaged = {key: 0.5 * (at_level(states["p"], on["p"], key) + at_level(states["n"], on["n"], key))
                 for key in keys}
     terms["diff_ohm_re"], terms["diff_ohm_im"] = averaged["diff_ohm"].real, averaged["diff_ohm"].imag
-    if full:
-        terms["cm_to_diff_re"] = averaged["cm_to_diff"].real
-        terms["cm_to_diff_im"] = averaged["cm_to_diff"].imag
+    terms["cm_to_diff_re"] = averaged["cm_to_diff"].real
+    terms["cm_to_diff_im"] = averaged["cm_to_diff"].imag
     output = output_terms(averaged["z_mix"], averaged["diff_ohm"], averaged["z_out_loaded"],
                           averaged["z_load"])
     details["buf_phase_error_deg"] = output.pop("buf_phase_error_deg")
@@ -805,14 +853,13 @@ def quick_terms(header, netlist, folder, frf, corner, full=False, details=None):
     terms["vdd_g"] = -levels["supply_a"] / vdd
     details["levels"] = levels
 
-    if full:
-        terms["quad_c3"] = conversion_c3(folder, drive)
-        rf_noise = np.mean([interpolate([item["rf"] for item in noise[side]], on[side]) for side in "pn"])
-        if_noise = np.mean([interpolate([item["if"] for item in noise[side]], on[side]) for side in "pn"])
-        terms["rf_noise"] = float(rf_noise)
-        terms["if_noise"] = float(if_noise / abs(averaged["diff_ohm"]))
-        details["rf_noise_v"] = float(rf_noise)
-        details["if_noise_v"] = float(if_noise)
+    terms["quad_c3"] = conversion_c3(folder, drive)
+    rf_noise = np.mean([interpolate([item["rf"] for item in noise[side]], on[side]) for side in "pn"])
+    if_noise = np.mean([interpolate([item["if"] for item in noise[side]], on[side]) for side in "pn"])
+    terms["rf_noise"] = float(rf_noise)
+    terms["if_noise"] = float(if_noise / abs(averaged["diff_ohm"]))
+    details["rf_noise_v"] = float(rf_noise)
+    details["if_noise_v"] = float(if_noise)
     return terms
 
 

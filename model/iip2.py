@@ -3,11 +3,17 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import sys
 
-from meas.runfiles import RunError, run_folder
-from model import draw, fit, record
+# One BLAS thread for the fits of a draw, which are small: on a shared machine
+# the idle threads of a larger pool spin for many times the CPU of the fits.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+from meas.runfiles import RunError, run_folder  # noqa: E402
+from model import draw, fit, record  # noqa: E402
 
 IIP2_LIMIT_DBM = 25.0
 DEFAULT_FRF = 3.7e9
@@ -54,15 +60,12 @@ def main():
     folder = run_folder()
     header = need_file("SIGNOFF_HEADER")
     netlist = need_file("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
     frf = float(os.environ.get("SIGNOFF_FRF") or DEFAULT_FRF)
 
     # ---- terms
     stages = [("start", cpu_seconds())]
-    draw_terms, details = draw.measure_details(header, netlist, folder, frf, corner)
-    stages.append(("draw", cpu_seconds()))
-    nominal = fit.quick_terms(header, netlist, os.path.join(folder, "nominal"), frf, corner)
-    stages.append(("nominal", cpu_seconds()))
+    draw_terms, nominal, details = draw.measure_all(header, netlist, folder, frf)
+    stages.append(("kit run and model LO", cpu_seconds()))
     parameters = dict(nominal)
     parameters.update(draw_terms)
     draw.write_terms(os.path.join(folder, "draw_terms.txt"), draw_terms)
@@ -72,12 +75,8 @@ def main():
     result = record.twotone(parameters, os.path.join(folder, "record"), frf)
     stages.append(("record", cpu_seconds()))
     for key in ("iip2_dbm", "iip3_dbm", "im2_slope", "im3_slope"):
-        if key not in result:
+        if key not in result or not math.isfinite(result[key]):
             raise RunError(f"the model record gave no {key}")
-    passed = result["slope_ok"] and result["iip2_dbm"] >= IIP2_LIMIT_DBM
-    if not result["slope_ok"]:
-        print(f"draw counts as a miss: {result.get('slope_error', 'slope check failed')}",
-              file=sys.stderr)
 
     contributions = {}
     if options.contributors:
@@ -85,21 +84,32 @@ def main():
             alone = dict(parameters)
             alone.update(zeros)
             found = record.twotone(alone, os.path.join(folder, f"record_{name}"), frf)
-            contributions[name] = found["iip2_dbm"]
-            if not found["slope_ok"]:
-                print(f"{name} alone: {found.get('slope_error', 'slope check failed')}",
-                      file=sys.stderr)
+            contributions[name] = found
+        stages.append(("contributors", cpu_seconds()))
 
     # ---- figures
+    # The IIP2 is a figure only where its IM2 slope passes, so a draw whose
+    # record fails the check has no iip2_dbm and counts as a miss.
     for name in sorted(parameters):
         show(name, parameters[name])
-    for name in ("gate_gain", "pin_p", "pin_n"):
+    for name in ("gate_gain", "pin_p", "pin_n", "lo_peak_p", "lo_peak_n"):
         show(name, details[name])
-    for key in ("iip2_dbm", "iip3_dbm", "im2_slope", "im3_slope"):
+    for key in ("iip3_dbm", "im2_slope", "im3_slope"):
         show(key, result[key])
-    for name, value in contributions.items():
-        show(f"iip2_{name}_dbm", value)
-    show("iip2_ok", 1 if passed else 0)
+    if result["im2_ok"]:
+        show("iip2_dbm", result["iip2_dbm"])
+    else:
+        print(f"no IIP2 for this draw: IM2 grows {result['im2_slope']:.2f} dB/dB, not 2 "
+              f"(levels read {result['iip2_levels'][0]:+.1f} and {result['iip2_levels'][1]:+.1f} dBm)",
+              file=sys.stderr)
+    for name, found in contributions.items():
+        if found["im2_ok"]:
+            show(f"iip2_{name}_dbm", found["iip2_dbm"])
+        else:
+            print(f"{name} alone: IM2 grows {found['im2_slope']:.2f} dB/dB, so it has no IIP2 "
+                  f"(levels read {found['iip2_levels'][0]:+.1f} and "
+                  f"{found['iip2_levels'][1]:+.1f} dBm)", file=sys.stderr)
+    show("iip2_ok", 1 if result["im2_ok"] and result["iip2_dbm"] >= IIP2_LIMIT_DBM else 0)
     show("cpu_s", cpu_seconds())
     spent = ", ".join(f"{name} {end - start:.2f} s"
                       for (_, start), (name, end) in zip(stages, stages[1:]))

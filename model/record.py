@@ -15,7 +15,10 @@ SETTLE = 50e-9
 WINDOW = 200e-9
 GRID = 5e6
 HIGHEST = 200e6
-LEVELS = (-45.0, -35.0)
+# At fast_cold and 3.7 GHz the nominal IM2 at -45 dBm sat at the record's
+# floor (IM2 slope 1.59 between -45 and -35 dBm); from -40 dBm up it grows
+# 2 dB/dB, and every other point reads the same IIP2 within 0.1 dB.
+LEVELS = (-40.0, -30.0)
 TONES = (15e6, 35e6)
 IM2 = 20e6
 IM3 = (5e6, 55e6)

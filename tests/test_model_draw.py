@@ -10,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from model import draw
+from model import draw, fit
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
 from make_cases import write_raw  # noqa: E402
@@ -47,29 +47,54 @@ def test_fit_fails_on_too_few_points_or_a_missing_value():
 
 # ---- held levels -----------------------------------------------------------------
 
-def test_held_levels_at_the_band_edges():
-    low = draw.held_levels("slow_hot", 2.0e9)
-    assert low["p"]["on"] == pytest.approx(-0.668 * 0.2931)
-    assert low["p"]["idle"] == pytest.approx(0.2340)
-    assert low["n"]["on"] == pytest.approx(-0.755 * 0.2340)
-    assert low["n"]["idle"] == pytest.approx(0.2931)
-    high = draw.held_levels("slow_hot", 3.7e9)
-    assert high["p"]["on"] == pytest.approx(-0.634 * 0.3483)
-    assert high["n"]["idle"] == pytest.approx(0.3483)
+LO_TERMS = {"lo_ispec": 1.4e-4, "lo_vp": -0.02, "lo_slope": 0.066}
 
 
-def test_held_levels_between_the_edges_and_per_corner():
-    middle = draw.held_levels("tt", 2.85e9)
-    peak_p = (0.2827 + 0.3303) / 2
-    assert middle["p"]["on"] == pytest.approx(-(0.668 + 0.634) / 2 * peak_p)
-    assert draw.held_levels("fast_cold", 2.0e9)["n"]["idle"] == pytest.approx(0.2690)
+def test_held_levels_follow_the_model_rule_with_the_idle_pin_at_its_peak():
+    drive = {"average_p": 6e-4, "average_n": 5e-4, "peak_p": 0.345, "peak_n": 0.271}
+    levels = draw.held_levels(drive, LO_TERMS)
+    rule = fit.held_levels(drive, LO_TERMS)
+    assert levels["p"] == {"on": pytest.approx(rule["p"]), "idle": 0.271}
+    assert levels["n"] == {"on": pytest.approx(rule["n"]), "idle": 0.345}
+    swapped = draw.held_levels({"average_p": 5e-4, "average_n": 6e-4, "peak_p": 0.271,
+                                "peak_n": 0.345}, LO_TERMS)
+    assert swapped["p"]["on"] == pytest.approx(levels["n"]["on"])
+    assert levels["p"]["on"] < levels["n"]["on"] < 0
 
 
-def test_held_levels_refuse_an_unknown_corner_or_frequency():
-    with pytest.raises(draw.DrawError):
-        draw.held_levels("nokit_corner", 2.0e9)
-    with pytest.raises(draw.DrawError):
-        draw.held_levels("tt", 5.0e9)
+def test_held_levels_refuse_a_current_no_level_draws():
+    with pytest.raises(fit.FitError, match="no held level"):
+        draw.held_levels({"average_p": 1.0, "average_n": 5e-4, "peak_p": 0.3, "peak_n": 0.3},
+                         LO_TERMS)
+
+
+def test_second_part_holds_each_phase_at_its_levels():
+    levels = {"p": {"on": -0.2289, "idle": 0.2708}, "n": {"on": -0.2041, "idle": 0.3448}}
+    text = draw.second_part(3.7e9, levels)
+    assert "alter vlop_p dc = -0.228900" in text
+    assert "alter vlon_p dc = 0.270800" in text
+    assert "alter vlon_n dc = -0.204100" in text
+    assert "alter vlop_n dc = 0.344800" in text
+    assert text.index("sp_p.raw") < text.index("sp_n.raw") < text.index("dc vtime")
+
+
+def test_deck_rests_each_phase_with_the_gates_at_vgq():
+    text = draw.deck_text("header.spice", "cells.spice")
+    points = {}
+    for name in ("phase", "sweep"):
+        line = next(line for line in text.splitlines() if line.startswith(f"B{name}"))
+        values = [float(item) for item in line.split("pwl(v(time),")[1].rstrip(")").split(",")]
+        points[name] = (values[0::2], values[1::2])
+
+    def at(name, time):
+        return float(np.interp(time, *points[name]))
+
+    for phase, level in (("p", 0), ("n", 1)):
+        assert at("phase", draw.REST[phase]) == level
+        assert at("sweep", draw.REST[phase]) == 0
+        start, stop = draw.PHASE_SPAN[phase]
+        assert at("phase", start) == level and at("phase", stop) == level
+        assert at("sweep", start) == -1 and at("sweep", stop) == 1
 
 
 # ---- complex transfers ------------------------------------------------------------
@@ -101,6 +126,7 @@ def synthetic_matrices():
     at_if[port["mix_n"], port["mix_p"]] = -845 + 295j
     at_if[port["out"], port["mix_p"]] = -1500 + 600j
     at_if[port["out"], port["mix_n"]] = 1490 - 605j
+    at_if[port["out"], port["out"]] = 800 - 60j + series
     return {"rf": rf, "if": at_if}
 
 
@@ -113,6 +139,9 @@ def test_phase_transfers_read_known_answers():
     mix = (900 - 300j) + (880 - 310j) - (-850 + 290j) - (-845 + 295j)
     assert found["mix_ohm"] == pytest.approx(mix)
     assert found["buffer_if"] == pytest.approx((-2990 + 1205j) / mix)
+    assert found["y_in"] == pytest.approx(1 / (30 - 20j))
+    assert found["gain_hi"] == pytest.approx((80 - 20j) * (0.05 + 2.45j) / (30 - 20j))
+    assert found["out_ohm"] == pytest.approx(800 - 60j)
 
 
 def test_impedances_from_a_complex_raw_file(tmp_path):
@@ -165,8 +194,9 @@ def test_buffer_k2_is_referred_to_the_buffer_input():
 def sweep_file(path, points=None):
     points = points or int(round(draw.SWEEP_END / draw.SWEEP_STEP)) + 1
     time = np.linspace(0, draw.SWEEP_END, points)
-    drive = np.interp(time, [0, 1, 2, 3], [-1, 1, -1, 1])
-    sign = np.where(time < 1.5, 1.0, -1.0)
+    (start_p, end_p), (start_n, end_n) = draw.PHASE_SPAN["p"], draw.PHASE_SPAN["n"]
+    drive = np.interp(time, [start_p, end_p, start_n, end_n], [-1, 1, -1, 1])
+    sign = np.where(time < (end_p + start_n) / 2, 1.0, -1.0)
     write_raw(path, ["v(v-sweep)", "i(drain_p)", "i(drain_n)", "out"],
               [time, 1e-4 + sign * 1e-3 * drive, 1e-4 - sign * 1e-3 * drive, -0.1 * drive],
               plotname="DC transfer characteristic")
@@ -183,7 +213,7 @@ def test_sweep_splits_into_the_two_phases(tmp_path):
         assert drain_p[-1] - drain_n[-1] == pytest.approx(sign * 2e-3)
         assert out[0] == pytest.approx(0.1)
     short = str(tmp_path / "short.raw")
-    sweep_file(short, 40)
+    sweep_file(short, 20)
     with pytest.raises(draw.DrawError, match="points"):
         draw.read_sweeps(short)
     with pytest.raises(draw.DrawError, match="drain_x"):
@@ -207,25 +237,95 @@ def test_missing_and_truncated_raw_files_fail(tmp_path):
 
 
 def test_values_need_the_last_step_and_every_level(tmp_path):
-    lines = [f"{name}_{phase} = 0.5" for name in ("mix_p", "mix_n", "pin") for phase in "pn"]
+    levels = [f"{name} = 0.5" for name in ("mix_p", "mix_n", "if_p", "if_n", "iref_v", "supply_a")]
+    lines = levels + [f"{name}_{phase} = 0.5" for name in ("mix_p", "mix_n", "pin") for phase in "pn"]
     path = tmp_path / "draw.par"
+    path.write_text("\n".join(levels + ["first = 1"]) + "\n")
+    assert draw.read_values(str(path), first_only=True)["iref_v"] == 0.5
+    with pytest.raises(draw.DrawError, match="last step"):
+        draw.read_values(str(path))
     path.write_text("\n".join(lines + ["finished = 1"]) + "\n")
     assert draw.read_values(str(path))["mix_p_n"] == 0.5
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(draw.DrawError, match="last step"):
         draw.read_values(str(path))
     path.write_text("\n".join(lines[1:] + ["finished = 1"]) + "\n")
-    with pytest.raises(draw.DrawError, match="mix_p_p"):
+    with pytest.raises(draw.DrawError, match="mix_p"):
         draw.read_values(str(path))
     path.write_text("\n".join(lines + ["finished = 1", "mix_cm = nan,0"]) + "\n")
     with pytest.raises(draw.DrawError):
         draw.read_values(str(path))
 
 
+# ---- pin sweep and pin admittance ----------------------------------------------------
+
+def test_source_sweep_gives_current_and_gm(tmp_path):
+    voltage = np.arange(-0.4, 0.4001, 0.04)
+    current = fit.source_current(voltage, 1.4e-4, -0.02, 0.066)
+    gm = 0.07 * fit.switching_shape(voltage, -0.015, 0.067)
+    scale = np.concatenate([voltage, voltage])
+    source = np.concatenate([current - 1e-7, current + 1e-7])
+    # the drain sources read the current of the held outputs, so their sign is reversed
+    offset = np.concatenate([-gm, gm]) * draw.GATE_STEP
+    path = str(tmp_path / "source.raw")
+    write_raw(path, ["v(v-sweep)", "i(vpin_p)", "i(vmix_p)", "i(vmix_n)"],
+              [scale, source, -offset / 2 - 1e-3, offset / 2 - 1e-3],
+              plotname="DC transfer characteristic")
+    found = draw.read_source_sweep(path)
+    assert found["current"] == pytest.approx(current)
+    assert found["gm"] == pytest.approx(gm)
+    write_raw(path, ["v(v-sweep)", "i(vpin_p)", "i(vmix_p)", "i(vmix_n)"],
+              [voltage, current, current, current], plotname="DC transfer characteristic")
+    with pytest.raises(draw.DrawError, match="two gate voltages"):
+        draw.read_source_sweep(path)
+
+
+def test_pin_capacitance_and_load_copy(tmp_path):
+    frf = 3.7e9
+    omega = 2 * math.pi * (frf - draw.F_IF)
+    freqs = np.array([draw.F_IF, (frf - draw.F_IF + draw.F_IF) / 2, frf - draw.F_IF])
+    # a series source of +1 V into a pin of 90 fF carries -j omega C, of -1 V one of 80 fF
+    pin_p = np.array([0, 0, -(1e-3 + 1j * omega * 90e-15)])
+    pin_n = np.array([0, 0, 1e-4 + 1j * omega * 80e-15])
+    z_load = 1 / (1e-3 + 1j * 2 * math.pi * draw.F_IF * 0.5e-12)
+    copy_p = np.array([z_load / 2, 0, 0])
+    copy_n = np.array([-z_load / 2, 0, 0])
+    path = str(tmp_path / "pins.raw")
+    write_raw(path, ["frequency", "i(vpin_p)", "i(vpin_n)", "v(copy_p)", "v(copy_n)"],
+              [freqs.astype(complex), pin_p, pin_n, copy_p, copy_n], plotname="AC Analysis")
+    found = draw.read_pins(path, frf)
+    assert found["lo_c"] == pytest.approx(85e-15)
+    assert found["z_load"] == pytest.approx(z_load)
+    write_raw(path, ["frequency", "i(vpin_p)", "i(vpin_n)", "v(copy_p)", "v(copy_n)"],
+              [freqs.astype(complex), -pin_p, pin_n, copy_p, copy_n], plotname="AC Analysis")
+    with pytest.raises(draw.DrawError, match="not positive"):
+        draw.read_pins(path, frf)
+
+
+# ---- ngspice session ---------------------------------------------------------------
+
+def test_session_runs_commands_and_fails_on_an_error(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nset num_threads=1\n"
+                    ".endc\n.end\n")
+    session = draw.Session("divider.sp", str(tmp_path), "divider.log")
+    try:
+        session.send("")
+        reply = session.send("op\nprint v(b)")
+        assert "7.500000e-01" in reply
+        with pytest.raises(draw.DrawError, match="not available"):
+            session.send("print v(nokit_node)")
+        with pytest.raises(draw.DrawError, match="no such device"):
+            session.send("alter rnokit = 3")
+    finally:
+        session.stop()
+
+
 def test_log_errors_fail():
     draw.check_log("Note: Simulation executed from .control section\n", "run")
     for text in ("Error: no such vector v(xdut.mixp)", "doAnalyses: TRAN:  Timestep too small",
-                 "ngspice: simulation(s) aborted"):
+                 "ngspice: simulation(s) aborted",
+                 "Warning from checkvalid: vector out is not available or has zero length."):
         with pytest.raises(draw.DrawError):
             draw.check_log("Circuit: docmixfe\n" + text + "\n", "run")
 

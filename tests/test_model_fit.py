@@ -246,3 +246,53 @@ def test_terms_file_round_trip_and_garbled_line(tmp_path):
     (tmp_path / "bad.txt").write_text("quad_gm_p = 4.96e-3\nquad_gm_n -4.4e-3\n")
     with pytest.raises(fit.FitError, match="unparsed"):
         fit.read_terms(str(tmp_path / "bad.txt"))
+
+
+# ---- quick set from a draw's own run ------------------------------------------
+
+def test_lo_terms_of_a_pin_sweep():
+    current = fit.source_current(VOLTAGE, 1.4e-4, -0.02, 0.066)
+    gm = 0.07 * fit.switching_shape(VOLTAGE, -0.015, 0.067)
+    terms, fits = fit.lo_terms_of({"voltage": VOLTAGE, "current": current, "gm": gm},
+                                  9e-14, 3.7e9, 1.08)
+    assert terms["lo_ispec"] == pytest.approx(1.4e-4, rel=1e-3)
+    assert terms["sw_vp"] == pytest.approx(-0.015, abs=1e-4)
+    assert terms["lo_c"] == 9e-14 and terms["vdd_model"] == 1.08 and terms["f_rf"] == 3.7e9
+    assert fits["source_fit_rms"] < 1e-4
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.lo_terms_of({"voltage": VOLTAGE, "current": current, "gm": -gm}, 9e-14, 3.7e9, 1.08)
+
+
+def quick_inputs():
+    omega = 2 * np.pi * fit.F_IF
+    z_mix = 1 / (7e-4 + 1j * omega * 1.5e-12)
+    y_load = 1e-3 + 1j * omega * 0.5e-12
+    small = {"y_in": 0.021 + 1j * 2 * np.pi * 3.7e9 * 4e-13, "gain_hi": 3.0 + 0.5j,
+             "gate_ratio": -0.9 * np.exp(0.17j), "z_mix": z_mix, "diff_ohm": -3.2 * z_mix,
+             "z_out_loaded": 1 / (5e-4 + 1j * omega * 0.3e-12 + y_load), "z_load": 1 / y_load,
+             "gm_p": 3.9e-3, "gm_n": -3.4e-3}
+    levels = {"if_p": 0.49, "if_n": 0.51, "iref_v": 0.57, "supply_a": -6.3e-3}
+    return small, levels
+
+
+def test_quick_set_reads_a_known_network():
+    small, levels = quick_inputs()
+    terms = fit.quick_set({"f_rf": 3.7e9, "lo_c": 9e-14}, {"p": -0.229, "n": -0.204}, small,
+                          levels, 1.08)
+    assert terms["quad_on_p"] == -0.229 and terms["quad_on_n"] == -0.204
+    assert terms["in_g"] == pytest.approx(0.021) and terms["in_c"] == pytest.approx(4e-13)
+    assert terms["rf_gain_hi"] == pytest.approx(abs(3.0 + 0.5j))
+    assert terms["s2d_imb_amp"] == pytest.approx(-0.1)
+    assert terms["s2d_imb_phase"] == pytest.approx(0.17)
+    assert terms["mix_g"] == pytest.approx(7e-4) and terms["buf_gain"] == pytest.approx(-3.2)
+    assert terms["out_g"] == pytest.approx(1e-3)
+    assert terms["if_dc"] == pytest.approx(0.5)
+    assert terms["vdd_g"] == pytest.approx(6.3e-3 / 1.08)
+    assert "rf_gain_lo" not in terms
+
+
+def test_quick_set_refuses_a_quad_gm_of_the_wrong_sign():
+    small, levels = quick_inputs()
+    small["gm_p"], small["gm_n"] = small["gm_n"], small["gm_p"]
+    with pytest.raises(fit.FitError, match="wrong sign"):
+        fit.quick_set({"f_rf": 3.7e9}, {"p": -0.229, "n": -0.204}, small, levels, 1.08)

@@ -128,3 +128,36 @@ def test_compression_gives_gain_and_a_1db_point(model, tmp_path):
     assert found["p1db_dbm"] is not None
     assert -25 < found["p1db_dbm"] < -5
     assert found["output_dbm"][1] - found["output_dbm"][0] == pytest.approx(10, abs=0.1)
+
+
+# ---- figures of a draw --------------------------------------------------------
+
+def draw_run(monkeypatch, tmp_path, capsys, im2_ok):
+    from model import draw, iip2
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.08\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_FRF", "2.0e9")
+    monkeypatch.setattr("sys.argv", ["iip2"])
+    details = {name: 0.1 for name in ("gate_gain", "pin_p", "pin_n", "lo_peak_p", "lo_peak_n")}
+    monkeypatch.setattr(draw, "measure_all", lambda *args: ({"quad_k2_p": 1e-5}, dict(TERMS), details))
+    result = {"iip2_dbm": 40.0, "iip3_dbm": 5.0, "im2_slope": 2.0 if im2_ok else 1.2,
+              "im3_slope": 3.0, "im2_ok": im2_ok, "slope_ok": im2_ok, "iip2_levels": [39.0, 41.0]}
+    monkeypatch.setattr(record, "twotone", lambda *args, **kwargs: dict(result))
+    iip2.main()
+    return capsys.readouterr()
+
+
+def test_draw_with_a_passing_im2_slope_prints_its_iip2(monkeypatch, tmp_path, capsys):
+    found = draw_run(monkeypatch, tmp_path, capsys, True)
+    assert "iip2_dbm = 40\n" in found.out
+    assert "iip2_ok = 1\n" in found.out
+
+
+def test_draw_with_a_failing_im2_slope_prints_no_iip2(monkeypatch, tmp_path, capsys):
+    found = draw_run(monkeypatch, tmp_path, capsys, False)
+    assert "iip2_dbm" not in found.out
+    assert "iip2_ok = 0\n" in found.out
+    assert "IM2 grows 1.20 dB/dB" in found.err

@@ -22,10 +22,12 @@ Iout_n  0       ifn     dc 0 ac 0
 
 * ---- quad forcing --------------------------------------------------------------
 * The gates and outputs of the device's own quad are forced through switched
-* resistors for the DC sweeps, so a mismatch draw keeps its own quad.
+* resistors for the DC sweeps, so a mismatch draw keeps its own quad. Each gate
+* drive returns its current into VGQ, so the mismatched gate resistors pull no
+* DC out of it while the gates are forced.
 Vdiff   gate_diff 0     dc 0
-Bgate_p force_gp 0      v = v(xdut.vgq) + 0.5*v(gate_diff)
-Bgate_n force_gn 0      v = v(xdut.vgq) - 0.5*v(gate_diff)
+Egate_p force_gp xdut.vgq gate_diff 0 0.5
+Egate_n force_gn xdut.vgq gate_diff 0 -0.5
 Rgate_p force_gp xdut.gp 1e12
 Rgate_n force_gn xdut.gn 1e12
 Vout_p  force_mp 0      dc 0.6
