@@ -128,15 +128,16 @@ model-bench: deps layout model
 
 # ---- datasheet ---------------------------------------------------------------
 # Benches of the datasheet into build/datasheet, then its tables and plots. The
-# tables also read the sign-off folder of make test and the two-tone records of
-# make iip2, which must come from the same circuit.
+# tables also read the sign-off folder of make test (model bench, IIP2 draws and
+# every row) and the two-tone records of make iip2, which must come from the
+# same circuit.
 DATASHEET := build/datasheet
 DATASHEET_RUNS := --signoff build/signoff/docmixfe/spec --twotone build/iip2/nominal/spec \
     --conv $(DATASHEET)/conv_sweep/spec --noise $(DATASHEET)/noise/spec \
     --s11 $(DATASHEET)/quick/spec --startup $(DATASHEET)/quick/spec \
     --cmfb $(DATASHEET)/quick/spec --balun $(DATASHEET)/quick/spec \
-    --model $(DATASHEET)/model/spec --iip2-nominal $(DATASHEET)/iip2_nominal/spec \
-    --iip2-draws $(DATASHEET)/iip2_draws/spec
+    --model build/signoff/docmixfe/spec --iip2-nominal build/signoff/docmixfe/spec \
+    --iip2-draws build/signoff/docmixfe/spec
 
 datasheet: datasheet-runs datasheet-tables
 
@@ -144,16 +145,13 @@ datasheet-runs: deps layout model
 	signoff sim $(CONFIG) conv --samples 0 --at frf=2.0e9,2.4e9,2.8e9,3.2e9,3.7e9 -j 2 --out $(DATASHEET)/conv_sweep
 	signoff sim $(CONFIG) s11 startup cmfb_loop balun --samples 0 -j 2 --out $(DATASHEET)/quick
 	signoff sim $(CONFIG) noise --corner tt,slow_hot,slow_cold,fast_cold --samples 0 --at frf=2.0e9,3.7e9 -j 2 --out $(DATASHEET)/noise
-	signoff sim $(CONFIG) model --samples 0 --at frf=2.0e9,3.7e9 -j 2 --out $(DATASHEET)/model
-	signoff sim $(CONFIG) iip2 --samples 0 --at frf=2.0e9,3.7e9 -j 2 --out $(DATASHEET)/iip2_nominal
-	signoff sim $(CONFIG) iip2 --samples 100 --seed 1 --at frf=2.0e9,3.7e9 -j 2 --out $(DATASHEET)/iip2_draws
 
 datasheet-tables: deps
 	$(PYTHON) scripts/datasheet_tables.py $(DATASHEET_RUNS) --output doc/datasheet_tables.rst
 	$(PYTHON) scripts/plot_gain_freq.py $(DATASHEET)/conv_sweep/spec doc/plots/gain_vs_frequency.png
 	$(PYTHON) scripts/plot_s11.py $(DATASHEET)/quick/spec doc/plots/s11.png
-	$(PYTHON) scripts/plot_iip2_hist.py $(DATASHEET)/iip2_draws/spec doc/plots/iip2_histogram.png
-	$(PYTHON) scripts/plot_compression.py --model $(DATASHEET)/model/spec --work $(DATASHEET)/compression --output doc/plots/compression.png
+	$(PYTHON) scripts/plot_iip2_hist.py build/signoff/docmixfe/spec doc/plots/iip2_histogram.png
+	$(PYTHON) scripts/plot_compression.py --model build/signoff/docmixfe/spec --work $(DATASHEET)/compression --output doc/plots/compression.png
 
 # Run time of every bench run of the last sign-off.
 times:
