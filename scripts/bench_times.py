@@ -4,7 +4,10 @@
 # Each run's time is taken from its folder: from the deck signoff wrote (run.sp)
 # to the last line of its log (run.log), so it is the wall time of the run with
 # its post script. A deck that starts a second ngspice (twotone_b.sp, with its
-# log) adds that process's time to the CPU total. Usage:
+# log) adds that process's time to the CPU total. A command bench's run (model,
+# iip2) is timed from its command line (command.log.cmd) to the last line of
+# its log (command.log); its decks run one after another inside that time.
+# Usage:
 #   python3 scripts/bench_times.py build/signoff/docmixfe/spec
 
 import collections
@@ -23,6 +26,10 @@ def main():
         for run in sorted(os.listdir(folder)):
             deck = os.path.join(folder, run, "run.sp")
             log = os.path.join(folder, run, "run.log")
+            command = os.path.join(folder, run, "command.log.cmd")
+            if os.path.exists(command) and os.path.exists(command[:-4]):
+                times[bench].append(os.path.getmtime(command[:-4]) - os.path.getmtime(command))
+                continue
             if os.path.exists(deck) and os.path.exists(log):
                 times[bench].append(os.path.getmtime(log) - os.path.getmtime(deck))
             for name in os.listdir(os.path.join(folder, run)):
