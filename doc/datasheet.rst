@@ -251,7 +251,9 @@ specification's floor of +25 dBm for one draw.
    :alt: Histogram of the model IIP2 draws
 
 The model's gain compression at tt and 3.7 GHz is drawn for both ranges with
-the input 1 dB compression point marked.
+the input 1 dB compression point marked. Above about -8 dBm the model's
+third-order term folds its tanh limit back, so the dip near -4 dBm belongs to
+the model, not to the circuit; the curve holds up to its saturation.
 
 .. image:: plots/compression.png
    :alt: Model gain compression

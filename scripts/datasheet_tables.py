@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import csv
 import math
 import os
 import re
@@ -166,21 +167,20 @@ def read_values_csv(role, folder):
     """
     path = os.path.join(folder, "values.csv")
     try:
-        with open(path) as handle:
-            lines = [line.rstrip("\n") for line in handle if line.strip()]
+        with open(path, newline="") as handle:
+            lines = [cells for cells in csv.reader(handle) if cells]
     except OSError as error:
         raise Missing(role, f"{role}: cannot read {path}: {error.strerror}") from error
     if not lines:
         raise DatasheetError(f"{path} is empty")
-    header = lines[0].split(",")
+    header = lines[0]
     for column in ("row", "where", "value"):
         if column not in header:
             raise DatasheetError(f"{path} has no {column} column")
     rows = []
-    for line in lines[1:]:
-        cells = line.split(",")
+    for cells in lines[1:]:
         if len(cells) != len(header):
-            raise DatasheetError(f"{path}: unparsed line {line!r}")
+            raise DatasheetError(f"{path}: unparsed line {','.join(cells)!r}")
         rows.append(dict(zip(header, cells)))
     return rows
 
