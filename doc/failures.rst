@@ -350,3 +350,32 @@ case of the design review, with the LO running from the start, held the
 mirror off until the kick pulled it down, and it was not reproduced here;
 which node holds the dead state there was not run apart. The case stays on
 the pending list as a listed miss.
+
+19 Model IIP2 yield short at slow_cold and fast_cold
+====================================================
+
+In the clean-clone CI runs of commits 8c2c86c and 2a81d92 the model's IIP2
+yield read 0.93 at slow_cold and 2.0 GHz (seven of 100 draws under +25 dBm,
+lowest +23.2 dBm), 0.94 at slow_cold and 3.7 GHz and 0.93 at fast_cold and
+3.7 GHz, where seven draws failed the record's slope check. Beside the
+transistor twotone at slow_hot (``make iip2-compare``) the model missed the
+3 dB limit on 5 of 9 pairs at 2.0 GHz and on all 5 at 3.7 GHz, so the yield
+rests on a model that does not yet agree with the transistors on IIP2. The
+quad term is the suspected cause: it is measured with the LO held at one
+level in each phase and spread over the LO cycle by the second derivative of
+the channel current, while a threshold mismatch follows the third
+derivative. Not yet run apart. The model's nominal IIP2 at fast_cold and
+3.7 GHz also failed its slope check with -45 and -35 dBm tones, where the
+product sat at the record's floor at -45 dBm; the model's records now use
+-40 and -30 dBm, which read every other point within 0.1 dB of before.
+
+20 CI bench time over its budget
+================================
+
+``make times`` counted 326.5 CPU-min for the docmixfe bench runs of the
+second clean-clone CI run against the 200 CPU-min aim, with conv at 205.8.
+conv and lo_leak records were cut to 200 and 100 ns (their windows agree
+within 0.01 and 0.02 dB), the transistor twotone left CI and each IIP2 draw
+takes one kit ngspice run. The count is a sum of wall times taken with
+about 20 processes on the 8 cores, so it overstates the CPU time, and a
+count on a quiet machine was not made.

@@ -67,6 +67,9 @@ def model_text(values):
 def compare(root):
     transistor = runs(os.path.join(root, "transistor", "spec", "twotone"), "post.log")
     model = runs(os.path.join(root, "model", "spec", "iip2"), "command.log")
+    # the model's run of the same command adds its nominal points; the
+    # transistor nominal points are the records of make iip2
+    model = {key: value for key, value in model.items() if key in transistor or key[1] != "nominal"}
     if set(transistor) != set(model):
         missing = sorted(set(transistor) ^ set(model))
         raise SystemExit(f"the two folders hold different draws: {missing}")

@@ -54,229 +54,270 @@ The IP has the following ports.
 ## 3 Results
 
 The figures below come from one sign-off run, `make test` (`signoff run` of every configuration in
-`signoff/`) in a clean clone of commit 3c3af05 with `.ci/run` (signoff 1.6c), on an 8-core machine
+`signoff/`) in a clean clone of commit 8c2c86c with `.ci/run` (signoff 1.6c), on an 8-core machine
 with AMD EPYC cores. The mixer core is the extracted layout (Magic, capacitance only, parallel
-fingers joined as in section 5) inside the whole circuit in every conv, lo_leak and twotone run;
-every other block is a schematic on transistors with estimated wire loads. No model exists yet.
-The first table gives the worst case of each row.
+fingers joined as in section 5) inside the whole circuit in every run; every other block is a
+schematic on transistors with estimated wire loads. The model rows come from the Verilog-A model
+(`model/docmixfe.va`), whose terms the same run fitted from block simulations of that circuit at
+the same corner and band edge. The first table gives the worst case of each row.
 
 | Row            | Specification        | Worst                 | Where                              | View                    | Status          |
 |----------------|----------------------|-----------------------|------------------------------------|-------------------------|-----------------|
-| cg_hi_typ      | at least 24 dB       | 28.76 dB              | tt, 3.7 GHz (29.65 at 2.0)         | extracted core in chain | met             |
-| cg_hi          | at least 21 dB       | 22.30 dB              | slow_hot, 3.7 GHz                  | extracted core in chain | met             |
-| cg_hi_mc       | at least 21 dB       | 21.38 dB              | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
+| cg_hi_typ      | at least 24 dB       | 30.42 dB              | tt, 3.7 GHz (31.30 at 2.0)         | extracted core in chain | met             |
+| cg_hi          | at least 21 dB       | 23.67 dB              | slow_hot, 3.7 GHz                  | extracted core in chain | met             |
+| cg_hi_mc       | at least 21 dB       | 22.75 dB              | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
 | gain_step      | 10 to 14 dB          | 11.55 to 11.88 dB     | tt, 3.7 GHz (lowest)               | extracted core in chain | met             |
 | s11            | at most -9 dB        | -13.01 dB             | slow_hot                           | extracted core in chain | met             |
 | lo_rf_iso      | at least 50 dB       | 92.8 dB               | tt, 3.7 GHz                        | extracted core in chain | met             |
 | lo_rf_iso_mc   | at least 50 dB       | 92.1 dB               | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
 | core_lo_rf_iso | at least 50 dB       | 92.6 dB               | tt, 3.7 GHz (mixer_core)           | extracted core in chain | met             |
 | power          | at most 24 mW        | 10.74 mW              | tt, 3.7 GHz                        | extracted core in chain | met             |
-| cmfb_pm        | at least 45 deg      | 62.6 deg              | fast_cold, LO off                  | extracted core in chain | met             |
+| iip2_yield     | 95 % of 100 draws    | 93 %                  | slow_cold 2.0 GHz and fast_cold 3.7 GHz (94 % at slow_cold 3.7, 100 % at the other five points) | model | not met, pending |
+| model_cg_hi    | at most 1 dB         | 0.24 dB               | slow_cold, 2.0 GHz                 | model against extracted core in chain | met |
+| model_cg_lo    | at most 1 dB         | 0.23 dB               | slow_cold, 2.0 GHz                 | model against extracted core in chain | met |
+| cmfb_pm        | at least 45 deg      | 63.2 deg              | fast_cold, LO off                  | extracted core in chain | met             |
 | startup_lna    | at most 2 us         | 0 us                  | settled by the end of the ramp     | extracted core in chain | met             |
-| startup_buffer | at most 2 us         | 0.26 us               | slow_hot                           | extracted core in chain | met             |
+| startup_buffer | at most 2 us         | 0.25 us               | slow_hot                           | extracted core in chain | met             |
 | startup_cm     | at most 2 us         | 0 us                  | settled by the end of the ramp     | extracted core in chain | met             |
-| cg_hi (project row, ss 1.08 V -40 C bcs) | at least 21 dB | 22.08 dB  | 2.0 GHz (24.79 at 3.7)             | extracted core in chain | met             |
-| iip2_nominal (project row) | at least +28 dBm | +43.88 dBm at six of eight points | tt, 2.0 GHz; tt and fast_cold at 3.7 GHz fail the IM2 slope check (section 3.2) | extracted core in chain | pending |
-| iip2_yield     | 95 % of draws        | not measured          | needs the model                    |                         | pending         |
-| model_cg_hi, model_cg_lo | at most 1 dB | not measured         | needs the model                    |                         | pending         |
-| nf_dsb (stretch) | at most 5 dB       | 13.96 dB (estimate)   | tt, held-phase .noise              | extracted core in chain | missed, stretch |
-| iip3_lo (stretch) | at least -10 dBm  | not measured          | needs the model                    |                         | pending         |
+| nf_dsb (stretch) | at most 5 dB       | 11.25 dB (estimate)   | tt, held-phase .noise              | extracted core in chain | missed, stretch |
+| iip3_lo (stretch) | at least -10 dBm  | -9.10 dBm             | slow_hot, 2.0 GHz                  | model                   | met, stretch    |
+| iip2_model_nominal (project row) | at least +28 dBm | +50.82 dBm | fast_cold, 2.0 GHz               | model                   | met             |
+| startup_s2d (project row) | at most 2 us | 0.165 us            | slow_hot                           | extracted core in chain | met             |
+| cg_hi (project row, ss 1.08 V bcs, -40 and 85 C) | at least 21 dB | 22.91 dB | 85 C, 3.7 GHz        | extracted core in chain | met             |
+| cg_hi_mc (project row, ss 1.08 V 85 C bcs) | at least 21 dB | 22.35 dB | 3.7 GHz, 20 seeds           | extracted core in chain | met             |
 
 The same run gives these figures per corner (2.0 / 3.7 GHz where the row has a frequency).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| cg_hi (dB) | 29.65 / 28.76 | 25.58 / 22.30 | 27.28 / 27.09 | 31.07 / 33.69 |
-| cg_lo (dB) | 17.88 / 17.21 | 13.88 / 10.72 | 15.42 / 15.41 | 19.20 / 22.07 |
-| gain_step (dB) | 11.76 / 11.55 | 11.70 / 11.58 | 11.86 / 11.68 | 11.88 / 11.62 |
+| cg_hi (dB) | 31.30 / 30.42 | 26.94 / 23.67 | 29.19 / 29.00 | 33.17 / 35.79 |
+| gain_step (dB) | 11.76 / 11.55 | 11.70 / 11.58 | 11.86 / 11.68 | 11.88 / 11.61 |
 | s11, worst (dB) | -20.25 | -13.01 | -24.30 | -17.32 |
-| lo_rf_iso (dB) | 101.0 / 92.8 | 99.8 / 93.0 | 103.0 / 94.7 | 103.7 / 93.4 |
-| cmfb_pm (deg) | 71.3 | 78.8 | 72.3 | 62.6 |
-| startup_buffer (us) | 0.157 | 0.259 | 0.132 | 0.080 |
-| power at 3.7 GHz (mW) | 10.74 | 7.29 | 8.57 | 16.79 |
-| iip2_nominal (dBm) | +43.88 / fails | +44.33 / +45.73 | +46.35 / +47.20 | +44.96 / fails |
+| lo_rf_iso (dB) | 101.0 / 92.8 | 99.8 / 93.0 | 103.1 / 94.7 | 103.7 / 93.4 |
+| cmfb_pm (deg) | 71.9 | 79.3 | 72.6 | 63.2 |
+| startup_buffer (us) | 0.157 | 0.254 | 0.128 | 0.080 |
+| startup_s2d (us) | 0.104 | 0.165 | 0.135 | 0.061 |
+| power at 3.7 GHz (mW) | 10.74 | | | |
+| model IIP2 yield (share of 100 draws) | 1.00 / 1.00 | 1.00 / 1.00 | 0.93 / 0.94 | 1.00 / 0.93 |
+| model nominal IIP2 (dBm) | +52.56 / +63.00 | +66.99 / +51.65 | +66.66 / +53.78 | +50.82 / +56.23 |
+| model minus transistor gain, high / low (dB) | 0.14, 0.13 / 0.11, 0.12 | 0.23, 0.22 / 0.13, 0.14 | 0.24, 0.23 / 0.21, 0.22 | 0.08, 0.07 / 0.11, 0.11 |
+| model iip3_lo (dBm) | -7.41 / -7.31 | -9.10 / -7.68 | -7.70 / -7.86 | -5.80 / -7.58 |
 
-The IF output spectrum of the conversion bench at tt (`make run`, before the present design changes,
-schematic core) shows the 20 MHz product 16 to 20 dB above the -40 dBm input's half EMF and the LO
-products well below it.
+The planted faults are caught: the swapped error-amplifier inputs read the whole run on startup_cm,
+one quad device at half width (drawn and entered alike, so LVS still matches) takes the model's
+nominal IIP2 to +6 to +12 dBm at every corner and band edge, and the quad drain moved to the wrong
+IF rail fails lvs of the drawn core. The noise figure is an estimate from .noise with the LO held in
+each phase, because ngspice has no periodic noise analysis. The datasheet, `doc/datasheet.rst`,
+gives both ranges at every corner with the plots, from this run and the records below.
 
-![IF output spectrum at tt](doc/plots/conv_spectrum.png)
+### 3.1 Model
 
-The planted faults are caught: the swapped error-amplifier inputs read the whole run on startup_cm at
-every corner, and the quad drain moved to the wrong IF rail fails lvs of the drawn core. The noise
-figure is an estimate from .noise with the LO held in each phase, because ngspice has no periodic
-noise analysis.
+`model/docmixfe.va` (OpenVAF, continuous time only) has the IP's ports. It carries the input
+admittance, the RF gain of each range with its compression, the S2D output imbalance as a common
+mode at the quad gates, LO switching as a smooth function of the LOP and LON voltages with each pin
+drawing the quad's fitted source current, each phase's transconductance with its second-order
+terms, the mixer output admittance, the common-mode path through a fitted 20 MHz transfer, the
+buffer with its own second- and third-order terms, the output stage, and white-noise sources from
+the held-phase noise split of section 3.3 (an estimate). The `model` bench (`model/bench.py`, one
+run a corner and band edge) fits every term from block simulations of the whole circuit in place,
+then runs the transistor circuit and the model in the conversion testbench (200 ns records, two
+50 ns windows within 0.05 dB) and prints both. The table gives model / transistor figures of the
+run above.
 
-### 3.1 Corner crossings
+| Corner | frf | cg_hi (dB) | cg_lo (dB) | LO peak LOP (V) | LO peak LON (V) | LOP-LON phase (deg) | Quad current (mA) | iip3_lo (dBm) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.0 GHz | 31.17 / 31.30 | 19.42 / 19.54 | 0.276 / 0.278 | 0.232 / 0.234 | 178.3 / 178.3 | 0.898 / 0.885 | -7.41 | 170 |
+| tt | 3.7 GHz | 30.31 / 30.42 | 18.74 / 18.87 | 0.315 / 0.318 | 0.266 / 0.269 | 177.8 / 177.9 | 1.132 / 1.121 | -7.31 | 287 |
+| slow_hot | 2.0 GHz | 26.71 / 26.94 | 15.02 / 15.24 | 0.287 / 0.289 | 0.242 / 0.243 | 178.3 / 178.4 | 0.719 / 0.706 | -9.10 | 161 |
+| slow_hot | 3.7 GHz | 23.54 / 23.67 | 11.94 / 12.09 | 0.335 / 0.338 | 0.283 / 0.285 | 177.8 / 177.9 | 0.951 / 0.938 | -7.68 | 273 |
+| slow_cold | 2.0 GHz | 28.95 / 29.19 | 17.10 / 17.33 | 0.267 / 0.270 | 0.226 / 0.227 | 178.3 / 178.3 | 1.026 / 1.014 | -7.70 | 168 |
+| slow_cold | 3.7 GHz | 28.79 / 29.00 | 17.10 / 17.32 | 0.300 / 0.305 | 0.254 / 0.258 | 177.8 / 177.9 | 1.254 / 1.247 | -7.86 | 294 |
+| fast_cold | 2.0 GHz | 33.10 / 33.17 | 21.23 / 21.30 | 0.261 / 0.263 | 0.220 / 0.222 | 178.3 / 178.3 | 1.134 / 1.122 | -5.80 | 160 |
+| fast_cold | 3.7 GHz | 35.68 / 35.78 | 24.06 / 24.17 | 0.290 / 0.295 | 0.246 / 0.249 | 177.8 / 177.9 | 1.349 / 1.345 | -7.58 | 308 |
 
-`make crossings` runs each block's shortest bench once, outside CI, at the four crossings of the
-corner ranges (configuration `crossings/crossings.toml`, joined extracted core, schematic elsewhere).
-The table gives its figures (2.0 / 3.7 GHz where the bench has a frequency) from the two `signoff sim`
-commands of that target, run on commit e1bc9f7 with `-j 2`. cg_hi at ss, 1.08 V, -40 C with bcs
-passives is also a project row in CI (`signoff/crossing_ss_bcs.toml`, 21 dB at both band edges).
+The CPU column is the bench's own count of its fits, model records and transistor records on the
+loaded machine of the CI run.
 
-| Figure                      | ff 1.08 V 85 C bcs | ss 1.08 V -40 C bcs | ff 1.32 V -40 C wcs | ss 1.32 V 85 C wcs |
-|-----------------------------|--------------------|---------------------|---------------------|--------------------|
-| cg_hi (dB)                  | 25.99 / 25.04      | 22.08 / 24.79       | 32.53 / 32.09       | 28.56 / 25.25      |
-| cg_lo (dB)                  | 14.36 / 13.63      | 10.23 / 13.12       | 20.69 / 20.49       | 16.85 / 13.68      |
-| gain_step (dB)              | 11.63 / 11.42      | 11.86 / 11.67       | 11.84 / 11.59       | 11.71 / 11.57      |
-| s11, worst (dB)             | -15.88             | -20.96              | -23.35              | -14.50             |
-| startup lna / buffer / cm (us) | 0 / 0.173 / 0   | 0 / 0.081 / 0       | 0 / 0.126 / 0       | 0 / 0.271 / 0      |
-| cmfb_pm (deg)               | 68.6               | 61.1                | 73.4                | 76.7               |
-| S2D pair / cascode Vds, least (V) | 0.257 / 0.229 | 0.179 / 0.405     | 0.429 / 0.413       | 0.446 / 0.394      |
-| power at 3.7 GHz (mW)       | 10.15              | 10.75               | 13.15               | 9.98               |
+### 3.2 IIP2
 
-Every row holds at the crossings. The tail feed of the S2D took 0.1 to 0.4 dB of high-range gain
-there and 13 to 27 mV of pair Vds, which leaves the pair at ss, 1.08 V, -40 C with bcs passives at
-0.179 V, close to its saturation voltage (about 0.175 V in an operating-point run of the same bias
-outside the project). Over the four corners and the four crossings the high-range gain spans
-22.08 to 32.53 dB at 2.0 GHz (10.5 dB) and 22.30 to 33.69 dB at 3.7 GHz (11.4 dB), so the spread is
-still above the 8 dB aim. The self-biased buffer alone spans 4.0 to 12.7 dB over them, and the
-constant-gm S2D with its overdrive trim takes back only part of it.
+IIP2 is judged through the Verilog-A model in CI and recorded on transistors outside it, because
+a transistor two-tone point takes about 26 CPU minutes (design review DR23).
 
-### 3.2 IIP2 on transistors
+**Through the model.** Each run of the iip2 bench is one mismatch draw: one kit ngspice run of the
+whole circuit of that draw (extracted core, schematic elsewhere) holds the LO in each phase and
+measures the quad's gm and second-order terms in both phases, the S2D output imbalance at frf, the
+common-mode-to-differential and differential transfers at 20 MHz at the mixer output, and the
+buffer's own second-order term. The model, with those terms and the nominal terms fitted in the
+same run, then runs a settled two-tone record at -40 and -30 dBm a tone with both slopes checked.
+A draw counts when its IIP2 is +25 dBm or better and its slopes hold.
 
-The twotone bench drives the whole circuit in the high range with tones at f_LO + 15 and f_LO + 35
-MHz through 50 ohm, at -45 and -35 dBm a tone. An 80 ns run with the LO alone first measures the
-LO-on averages of the two mixer outputs, and both records start from an operating point with the
-mixer outputs held there, so the AC-coupled buffer starts as after a long LO run. Each level records
-600 ns, level a (-45 dBm) at a reltol of 3e-6 and level b (-35 dBm) at 1e-5, both at a vntol of
-1e-8; level b runs in a second ngspice beside the first, from a copy of the deck with the same seed.
-Each record is averaged over one LO period, and every 5 MHz line up to 200 MHz is fitted over the last
-400 ns with a linear drift term. IIP2 and IIP3 are extrapolated from both levels, and a run whose IM2
-slope is more than 0.3 dB/dB off 2 dB/dB, or whose IM3 slope is more than 0.3 dB/dB off 3 dB/dB,
-fails. With one tone only, at slow_hot and 2.0 GHz, the 20 MHz line stood 105 dB under the IF tone at
-both levels (a `signoff sim` of twotone with `tones=1` on the bench of commit e562c83), a numerical
-floor worth +60 and +70 dBm.
+The table gives the model's draws of the run above (100 fixed-seed draws, seed 1, at each point).
 
-**Run time.** On the machine of the CI run above (8 AMD EPYC cores) a twotone run took 12.7 to
-13.2 minutes with the eight runs' 16 processes side by side, well inside the 30 minutes that a
-sign-off run may take, and all eight runs finished. On the earlier machine (8 Xeon cores at
-2.0 GHz) the 3.7 GHz runs needed about 31 minutes alone with Magic's netlist of the core, and every
-run of the CI run of commit fba094a was stopped at 30 minutes (doc/failures.rst, section 12). The
-joined netlist of the core takes about a quarter off each run (section 5).
-
-**Quad-gate balance.** The S2D tails sit near their knee at 1.08 V, and their conductance took part of
-the B side's signal current, so gp swung 1.0 to 2.4 dB under gn. Times the balun's 1.5 dB, that
-imbalance set the nominal IIP2 (+29.7 dBm at slow_cold and 3.7 GHz). Each S2D unit now feeds its tail
-from the driven gate through a scaled pair device (doc/failures.rst, section 14). The s2d_balance
-bench (AC, LO off, `signoff sim signoff/docmixfe.toml s2d_balance --samples 0`, commit b53826e) reads
--0.77 to +0.39 dB over the four corners at both band edges, against -2.39 to -0.99 dB before
-(doc/iip2_budget.rst, section 7).
-
-**Nominal points.** The table gives the eight nominal points from
-`signoff sim signoff/docmixfe.toml twotone --samples 0 --at frf=2.0e9,3.7e9 -j 3` (the command of
-`make iip2`) on commit b53826e. The core is the joined extracted netlist, the rest schematic, with no
-mismatch. The IIP2 is at IFP/IFN, and the slopes are those of the IF product.
-
-| Corner | frf | IIP2 (dBm) | IM2 / IM3 slope | IIP3 (dBm) | Mixer-output IIP2 (dBm) | Gain (dB) | Quad gates (dB, deg) |
+| Corner | frf | Yield | Draws under +25 dBm | Slope-check misses | Lowest (dBm) | 5th of 100 (dBm) | Median (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.0 GHz | +43.88 | 2.03 / 3.03 | -11.34 | +43.74 | 29.98 | +0.30, -3.8 |
-| tt | 3.7 GHz | fails, IM2 3.54 dB/dB (levels +74.19 / +58.67) | | | +56.92 | 29.17 | -0.12, -6.2 |
-| slow_hot | 2.0 GHz | +44.33 | 1.88 / 3.05 | -10.71 | +44.64 | 26.01 | -0.04, -6.5 |
-| slow_hot | 3.7 GHz | +45.73 | 2.21 / 3.04 | -8.90 | +45.45 | 22.82 | -0.75, -10.1 |
-| slow_cold | 2.0 GHz | +46.35 | 1.85 / 2.98 | -10.30 | +45.98 | 27.58 | +0.07, -4.3 |
-| slow_cold | 3.7 GHz | +47.20 | 1.97 / 3.02 | -10.05 | +48.20 | 27.47 | -0.33, -7.2 |
-| fast_cold | 2.0 GHz | +44.96 | 1.98 / 3.01 | -11.57 | +44.15 | 31.30 | +0.40, -2.2 |
-| fast_cold | 3.7 GHz | fails, IM2 2.56 dB/dB (levels +53.55 / +47.80) | | | +51.67 | 33.95 | +0.16, -3.8 |
+| tt | 2.0 GHz | 1.00 | 0 | 0 | +26.2 | +29.3 | +38.2 |
+| tt | 3.7 GHz | 1.00 | 0 | 0 | +27.7 | +31.6 | +40.8 |
+| slow_hot | 2.0 GHz | 1.00 | 0 | 0 | +25.3 | +28.9 | +37.4 |
+| slow_hot | 3.7 GHz | 1.00 | 0 | 0 | +29.4 | +33.0 | +41.9 |
+| slow_cold | 2.0 GHz | 0.93 | 7 | 0 | +23.2 | +24.3 | +34.2 |
+| slow_cold | 3.7 GHz | 0.94 | 6 | 0 | +23.4 | +24.7 | +35.3 |
+| fast_cold | 2.0 GHz | 1.00 | 0 | 0 | +28.8 | +31.3 | +40.7 |
+| fast_cold | 3.7 GHz | 0.93 | 0 | 7 | +26.6 | +30.1 | +38.6 |
 
-Six points meet +28 dBm with 15.9 dB or more to spare. At tt and fast_cold at 3.7 GHz the IF product
-grows faster than square law between the two levels, so the runs fail their slope check and the row
-has no figure there. Both levels read +47.8 dBm or more at those points, and the mixer output's
-product holds its slope within 0.26 dB/dB: the second-order product has fallen under what the
-two levels can separate from the higher orders. The row stays on the pending list with these figures.
-Before the S2D change the same bench read +29.71 to +41.89 dBm at all eight points with every slope
-within its limit (`signoff sim` of the same command on commit 534264c).
+The yield misses 95 % at slow_cold at both band edges, where 7 and 6 draws read under +25 dBm,
+and at fast_cold and 3.7 GHz, where 7 draws fail the record's slope check (none of the draws with a
+figure is under +25 dBm there). The row stays on the pending list. At slow_hot the model reads
+quad-led draws 6 to 10 dB under the transistors (below), so the model is likely pessimistic where
+the quad leads, but no transistor draws at slow_cold were run on this circuit.
 
-**Draws.** `make iip2-draws` runs 20 fixed-seed mismatch draws (seed 1, samples 10001 to 10020) at
-both band edges at slow_hot. With the gate imbalance gone the product is set by mismatch, the nominal
-figures of the four corners lie within 3.3 dB of each other where they can be read, and slow_hot is the
-corner of the specification's mismatch runs. The tables come from that command on commit e1bc9f7,
-put together by `python3 scripts/iip2_draws_table.py build/iip2/draws/spec/twotone` (joined extracted
-core, schematic elsewhere). A draw that fails a slope check has no twotone figure; the table gives
-its IIP2 at each tone level.
+![Model IIP2 draws at the lowest-yield point](doc/plots/iip2_histogram.png)
+
+**On transistors, nominal.** `make iip2` ran the twotone bench (tones at -45 and -35 dBm, level a at
+a reltol of 3e-6, level b at 1e-5) at the eight nominal points on the circuit of commit 43df9fe,
+which is unchanged since (extracted core, schematic elsewhere).
+
+| Corner | frf | IIP2 (dBm) | IM2 / IM3 slope | IIP3 (dBm) | Mixer-output IIP2 (dBm) | IF common mode at -45 / -35 dBm (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2.0 GHz | +43.71 | 2.03 / 3.07 | -12.13 | +43.66 | 0.44 / 4.75 |
+| tt | 3.7 GHz | +63.98 | 1.95 / 3.07 | -11.32 | +57.09 | 0.29 / 2.79 |
+| slow_hot | 2.0 GHz | +44.37 | 1.93 / 3.05 | -10.97 | +44.91 | 0.41 / 4.77 |
+| slow_hot | 3.7 GHz | +45.72 | 2.24 / 3.05 | -9.07 | +45.37 | 0.15 / 1.54 |
+| slow_cold | 2.0 GHz | +46.28 | 1.89 / 2.99 | -10.74 | +45.94 | 0.33 / 3.24 |
+| slow_cold | 3.7 GHz | +47.64 | 1.90 / 3.03 | -10.50 | +48.40 | 0.26 / 2.31 |
+| fast_cold | 2.0 GHz | +45.22 | 1.88 / 3.11 | -13.24 | +44.08 | 0.37 / 3.69 |
+| fast_cold | 3.7 GHz | fails, IM2 2.55 dB/dB (levels +51.60 / +45.81) | | | +51.22 | 0.59 / 6.10 |
+
+Seven points meet +28 dBm with 15.7 dB or more to spare. At fast_cold and 3.7 GHz the IF product
+grows faster than square law between the two levels while the mixer output's holds its slope
+(2.08), as at tt and fast_cold on the earlier circuit (doc/failures.rst, section 15), so that point
+has no figure and stays listed. tt at 3.7 GHz now passes its check.
+
+**Model against transistors.** `make iip2-compare` ran ten fixed-seed draws (seed 1, samples 10001
+to 10010) at slow_hot through the transistor twotone and the model. The tables below come from
+`python3 scripts/iip2_compare.py build/iip2/compare`. The transistor draws ran on the circuit of
+commit 43df9fe (unchanged since), the model with the code of commit 2a81d92 (the target's `signoff
+sim ... iip2` command). Six 3.7 GHz transistor draws (10005 to 10010) were run from the deck that
+signoff wrote for draw 10004, with only the seed changed, by ngspice and meas/twotone_post.py
+directly, so that they could run side by side; the `signoff sim` that ran the other fourteen was
+stopped once its last four draws had started, and their post script was run the same way.
 
 Slow_hot, 2.0 GHz:
 
-| Draw | twotone verdict, IIP2 at IFP/IFN (dBm) | IM2 / IM3 slope | IIP2 at -45 / -35 dBm (dBm) | mixer-output IIP2 (dBm), IM2 slope |
+| Draw | Transistor IIP2 (dBm) | Model IIP2 (dBm) | Model minus transistor (dB) | Within 3 dB |
 |---|---|---|---|---|
-| nominal | +44.3 | 1.88 / 3.05 | +43.8 / +44.9 | +44.6, 1.88 |
-| 10001 | fails, IM2 slope 0.53 |  | +55.5 / +70.1 | +59.6, 1.40 |
-| 10002 | +49.2 | 1.90 / 3.04 | +48.7 / +49.6 | +51.8, 2.07 |
-| 10003 | +42.9 | 1.91 / 3.04 | +42.4 / +43.3 | +45.9, 1.82 |
-| 10004 | +54.8 | 1.89 / 3.05 | +54.2 / +55.3 | +50.7, 1.95 |
-| 10005 | +32.0 | 2.06 / 3.05 | +32.4 / +31.7 | +35.5, 2.12 |
-| 10006 | +30.6 | 2.14 / 3.05 | +31.3 / +29.8 | +28.9, 2.12 |
-| 10007 | +38.9 | 2.25 / 3.05 | +40.1 / +37.6 | +42.0, 2.35 |
-| 10008 | +35.5 | 2.27 / 3.04 | +36.9 / +34.2 | +36.9, 2.33 |
-| 10009 | +30.0 | 2.13 / 3.04 | +30.7 / +29.2 | +31.9, 2.19 |
-| 10010 | +35.1 | 2.04 / 3.04 | +35.3 / +34.9 | +43.9, 2.16 |
-| 10011 | +30.2 | 1.99 / 3.05 | +30.3 / +30.2 | +37.9, 2.04 |
-| 10012 | +43.3 | 2.06 / 3.05 | +43.6 / +43.0 | +53.2, 1.80 |
-| 10013 | +31.0 | 2.10 / 3.04 | +31.6 / +30.5 | +35.6, 2.19 |
-| 10014 | +31.7 | 2.08 / 3.05 | +32.1 / +31.3 | +37.0, 2.16 |
-| 10015 | fails, IM2 slope 1.60 |  | +41.5 / +45.5 | +49.4, 1.97 |
-| 10016 | +45.0 | 2.07 / 3.05 | +45.4 / +44.6 | +39.4, 2.03 |
-| 10017 | +33.4 | 2.20 / 3.05 | +34.4 / +32.3 | +31.7, 2.17 |
-| 10018 | +46.1 | 2.09 / 3.04 | +46.6 / +45.7 | +44.5, 2.05 |
-| 10019 | +34.0 | 2.12 / 3.04 | +34.7 / +33.4 | +36.8, 2.18 |
-| 10020 | fails, IM2 slope 2.59 |  | +45.2 / +39.2 | +51.1, 2.53 |
+| 10001 | fails, IM2 slope 0.60 (levels +58.0 / +72.0) | +56.7 |  | no pair |
+| 10002 | +49.4 | +46.1 | -3.3 | miss |
+| 10003 | +42.9 | +57.9 | +15.0 | miss |
+| 10004 | +57.2 | +46.9 | -10.3 | miss |
+| 10005 | +32.1 | +31.3 | -0.8 | pass |
+| 10006 | +30.4 | +29.5 | -0.9 | pass |
+| 10007 | +39.3 | +34.5 | -4.8 | miss |
+| 10008 | +35.6 | +29.0 | -6.6 | miss |
+| 10009 | +30.0 | +27.5 | -2.5 | pass |
+| 10010 | +35.3 | +32.9 | -2.4 | pass |
 
-20 draws: 17 with a figure, 3 failing the slope checks; 0 under +25 dBm; median of those with a figure +35.1 dBm (aim: at most one under +25 dBm, median +30 dBm or better)
+9 pairs with a figure on both sides, 5 outside 3 dB (10002, 10003, 10004, 10007, 10008)
 
 Slow_hot, 3.7 GHz:
 
-| Draw | twotone verdict, IIP2 at IFP/IFN (dBm) | IM2 / IM3 slope | IIP2 at -45 / -35 dBm (dBm) | mixer-output IIP2 (dBm), IM2 slope |
+| Draw | Transistor IIP2 (dBm) | Model IIP2 (dBm) | Model minus transistor (dB) | Within 3 dB |
 |---|---|---|---|---|
-| nominal | +45.7 | 2.21 / 3.04 | +46.8 / +44.6 | +45.5, 2.17 |
-| 10001 | +38.8 | 2.25 / 3.07 | +40.1 / +37.5 | +39.3, 2.25 |
-| 10002 | +37.4 | 2.08 / 3.06 | +37.9 / +37.0 | +40.6, 2.10 |
-| 10003 | fails, IM2 slope 2.47 |  | +47.1 / +42.4 | +43.0, 2.37 |
-| 10004 | +38.4 | 2.04 / 3.05 | +38.6 / +38.1 | +37.7, 2.02 |
-| 10005 | +47.2 | 2.13 / 3.05 | +47.9 / +46.5 | +56.6, 1.36 |
-| 10006 | fails, IM2 slope 2.61 |  | +50.4 / +44.3 | +41.5, 2.32 |
-| 10007 | +36.6 | 2.03 / 3.05 | +36.8 / +36.4 | +38.4, 2.04 |
-| 10008 | fails, IM2 slope 1.62 |  | +43.2 / +47.0 | +43.0, 1.65 |
-| 10009 | fails, IM2 slope 2.35 |  | +47.5 / +43.9 | +59.2, 2.91 |
-| 10010 | fails, IM2 slope 2.38 |  | +48.7 / +44.9 | +39.3, 2.21 |
-| 10011 | +39.8 | 1.96 / 3.05 | +39.6 / +40.0 | +52.5, 1.99 |
-| 10012 | +41.5 | 2.00 / 3.06 | +41.6 / +41.5 | +38.1, 1.97 |
-| 10013 | fails, IM2 slope 2.46 |  | +50.8 / +46.2 | +46.9, 1.61 |
-| 10014 | +51.5 | 2.23 / 3.05 | +52.7 / +50.3 | +42.1, 1.87 |
-| 10015 | +33.4 | 1.93 / 3.05 | +33.0 / +33.7 | +36.1, 1.89 |
-| 10016 | +45.6 | 2.05 / 3.06 | +45.9 / +45.3 | +54.2, 2.08 |
-| 10017 | fails, IM2 slope 2.51 |  | +59.0 / +53.8 | +49.4, 2.52 |
-| 10018 | +41.0 | 1.97 / 3.06 | +40.9 / +41.2 | +42.0, 1.95 |
-| 10019 | +34.2 | 2.08 / 3.04 | +34.6 / +33.8 | +36.3, 2.10 |
-| 10020 | +41.5 | 2.27 / 3.04 | +42.9 / +40.2 | +49.7, 2.66 |
+| 10001 | +38.6 | +56.2 | +17.6 | miss |
+| 10002 | +37.7 | +52.6 | +15.0 | miss |
+| 10003 | fails, IM2 slope 2.52 (levels +47.9 / +42.6) | +57.1 |  | no pair |
+| 10004 | +38.3 | +55.0 | +16.6 | miss |
+| 10005 | +47.7 | +34.4 | -13.3 | miss |
+| 10006 | fails, IM2 slope 2.71 (levels +51.0 / +43.8) | +33.8 |  | no pair |
+| 10007 | +36.6 | +42.4 | +5.8 | miss |
+| 10008 | fails, IM2 slope 1.63 (levels +43.2 / +46.9) | +33.1 |  | no pair |
+| 10009 | fails, IM2 slope 2.39 (levels +47.6 / +43.6) | +31.5 |  | no pair |
+| 10010 | fails, IM2 slope 2.37 (levels +48.1 / +44.4) | +37.0 |  | no pair |
 
-20 draws: 13 with a figure, 7 failing the slope checks; 0 under +25 dBm; median of those with a figure +39.8 dBm (aim: at most one under +25 dBm, median +30 dBm or better)
+5 pairs with a figure on both sides, 5 outside 3 dB (10001, 10002, 10004, 10005, 10007)
 
-No draw with a figure is under +25 dBm at either band edge, and the medians of those draws are
-+35.1 dBm at 2.0 GHz and +39.8 dBm at 3.7 GHz, so the aim (at most one draw under +25 dBm, a median
-of +30 dBm or better) is met on them. Three draws at 2.0 GHz and seven at 3.7 GHz fail a slope check
-and stay in the tables as misses. Each of them reads +39.2 dBm or more at both tone levels, and taking
-them at their lower level gives medians of +37.2 and +42.0 dBm over all 20. Most of them grow faster
-than square law, as the nominal points at tt and fast_cold do at 3.7 GHz: the second-order product is
-near the higher-order products at -35 dBm. The other three grow more slowly, with the -45 dBm product near the numerical floor. The draws before the S2D change (slow_cold, bench of
-commit e562c83) read +26.10 to +51.15 dBm at 2.0 GHz with a median of +34.18 dBm, and at 3.7 GHz one
-of seven draws read +24.99 dBm with a median of six of +29.84 dBm.
+The pass limit is 3 dB on every pair with a figure, and it is met on 4 of 9 pairs at 2.0 GHz and on
+none of 5 at 3.7 GHz. The misses stay listed (signoff/pending). At 2.0 GHz the draws whose product
+is led by the common-mode path (the model's contributors, printed by
+`python3 -m model.iip2 --contributors`) track within 3.3 dB, and those led by the quad read low in
+the model (10004 by 10.3 dB, 10008 by 6.6 dB), while 10003 reads 15.0 dB high. At 3.7 GHz the model
+reads 15 to 18 dB high on three draws and 13.3 dB low on 10005. The quad term is measured with the
+LO held at one level in each phase and spread over the LO cycle by the model's second-derivative
+weight, while a threshold mismatch follows the third derivative of the channel current; that is the
+suspected cause and was not run apart. Six transistor draws at 3.7 GHz fail their own slope check,
+so they have no pair. The model's nominal points read 6 to 23 dB above the transistors', since the
+S2D's own 20 MHz product through the LO imbalance is not in the model (its GHz-transient fit was not
+stable and was left out). The model's yield row therefore rests on a model that is not yet shown to
+agree with the transistors on IIP2.
 
-The contributors were measured apart, and `doc/iip2_budget.rst` holds the budget by contributor with
-the run of each figure.
+### 3.3 Noise by block
 
-### 3.3 Common-mode loop
+The noise bench holds the LO in each phase and runs .noise twice: at frf with the quad gates as
+output (the RF part, every source referred to the input) and at 20 MHz at IFP/IFN (the IF part).
+ngspice's per-device summary splits both by block. With the LO held, a 20 MHz voltage at the quad
+gates reaches the IF, which the switching quad would move to the LO's odd harmonics, so the IF part
+counts only the quad and what follows it (design review DR29). The estimate at tt is 11.25 dB at
+3.7 GHz (13.96 dB with every source counted at the IF) and 10.50 dB at 2.0 GHz, from
+`signoff sim signoff/docmixfe.toml noise --corner tt --at frf=2.0e9,3.7e9` on commit 0e84cd0 (the
+datasheet's noise run, extracted core, schematic elsewhere). The table gives each block's share.
+
+| Block | Share at 3.7 GHz (%) | Share at 2.0 GHz (%) |
+|---|---|---|
+| source (50 ohm) | 7.49 | 8.91 |
+| LNA | 19.04 | 23.37 |
+| S2D with its peaking inductors | 14.62 | 15.66 |
+| quad and load | 52.92 | 45.93 |
+| CMFB sense and amplifier | 3.88 | 4.07 |
+| compensation | 0.27 | 0.28 |
+| buffer | 1.56 | 1.56 |
+| IF load | 0.22 | 0.22 |
+
+### 3.4 S2D reference start-up
+
+The startup bench ramps the supply over 1 us with GAIN high, then over 20 ns with GAIN low and IREF
+0.3 us late, with the S2D supplied through its own 0 V source. startup_s2d reads the later of vbg
+settling within 5 mV and the S2D supply current within 2 % of their final values, and the whole run
+unless both end within 20 mV and 5 % of their operating-point values (an operating point with under
+1 mA in the S2D counts as dead). It read 0.061 to 0.165 us in the run above. With the kick device
+disabled in a copy (`make s2d-kick`, commit 28ecb44) the row still read 0.077 to 0.339 us: the
+reference starts on both ramps without it, so the planted case is a listed miss
+(doc/failures.rst, section 18).
+
+### 3.5 Corner crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at the four crossings of the
+corner ranges (configuration `crossings/crossings.toml`, joined extracted core, schematic
+elsewhere). The table gives its figures (2.0 / 3.7 GHz where the bench has a frequency) from the two
+`signoff sim` commands of that target with `-j 2`, run on the circuit and benches of commit 0e84cd0.
+
+| Figure                      | ff 1.08 V 85 C bcs | ss 1.08 V -40 C bcs | ff 1.32 V -40 C wcs | ss 1.32 V 85 C wcs |
+|-----------------------------|--------------------|---------------------|---------------------|--------------------|
+| cg_hi (dB)                  | 27.63 / 26.69      | 24.49 / 27.20       | 34.18 / 33.75       | 29.86 / 26.55      |
+| cg_lo (dB)                  | 16.00 / 15.27      | 12.63 / 15.53       | 22.35 / 22.16       | 18.15 / 14.98      |
+| gain_step (dB)              | 11.63 / 11.41      | 11.86 / 11.67       | 11.83 / 11.59       | 11.71 / 11.57      |
+| s11, worst (dB)             | -15.88             | -20.96              | -23.35              | -14.50             |
+| startup lna / buffer / cm (us) | 0 / 0.171 / 0   | 0 / 0.081 / 0       | 0 / 0.126 / 0       | 0 / 0.266 / 0      |
+| startup_s2d (us)            | 0.108              | 0.102               | 0.100               | 0.158              |
+| cmfb_pm (deg)               | 69.1               | 61.2                | 74.1                | 74.7               |
+| S2D pair / cascode Vds, least (V) | 0.257 / 0.229 | 0.179 / 0.405     | 0.429 / 0.413       | 0.446 / 0.394      |
+| power at 3.7 GHz (mW)       | 10.16              | 10.75               | 13.15               | 9.98               |
+
+Every row holds at the crossings. The buffer's 10 kohm output shunt (doc/failures.rst, section 16)
+raised the high-range gain there by 1.6 to 2.4 dB. Over the four corners and the four crossings the
+high-range gain spans 24.49 to 34.18 dB at 2.0 GHz (9.7 dB) and 23.67 to 35.79 dB at 3.7 GHz
+(12.1 dB), above the 8 dB aim, and ss, 1.08 V, 85 C with bcs passives reads 22.91 dB at 3.7 GHz.
+
+### 3.6 Common-mode loop
 
 cmfb_loop holds each LO phase at its own side's level, so the two phases differ as the balun does, and
 prints the loop gain and the common-mode suppression at 20 MHz for each state. The table gives the
-figures of the run above (schematic loop with the extracted core).
+figures of the sign-off run above.
 
 | Corner | PM off / P / N (deg) | Loop gain at 20 MHz off / P / N (dB) | Suppression at 20 MHz off / P / N (dB) |
 |---|---|---|---|
-| tt | 71.3/96.9/100.6 | 5.2/7.7/7.6 | 5.6/9.2/9.1 |
-| slow_hot | 78.8/89.2/94.1 | 2.2/5.2/5.1 | 3.5/7.6/7.6 |
-| slow_cold | 72.3/105.2/108.9 | 5.0/7.2/7.1 | 5.5/8.8/8.8 |
-| fast_cold | 62.6/109.7/108.4 | 8.1/10.1/10.1 | 8.2/10.9/10.9 |
+| tt | 71.9/94.3/98.4 | 5.2/7.7/7.6 | 5.6/9.2/9.1 |
+| slow_hot | 79.3/87.1/91.9 | 2.2/5.2/5.1 | 3.6/7.7/7.6 |
+| slow_cold | 72.6/102.1/106.3 | 5.1/7.2/7.2 | 5.6/8.8/8.8 |
+| fast_cold | 63.2/110.1/108.8 | 8.2/10.1/10.1 | 8.2/11.0/10.9 |
 
 ## 4 LO drive
 
@@ -285,8 +326,9 @@ balun (`bench/lib/lo_balun.sp`: coupled inductors with Q 10 at the LO frequency 
 and 2 degrees of imbalance at its loaded secondary). The peaking inductors hold Q 9.77 to 10.24 from
 2.0 to 3.7 GHz (`make ind-q`).
 
-The balun figures below come from `signoff sim signoff/docmixfe.toml balun` at the four corners, with
-the extracted core as the load. The LO level stays at the -3 dBm frozen in the first step. At slow_hot
+The balun figures below come from `signoff sim signoff/docmixfe.toml balun` at the four corners
+(the datasheet's run on commit 0e84cd0, which gave the figures of the earlier run to the last
+digit), with the extracted core as the load. The LO level stays at the -3 dBm frozen in the first step. At slow_hot
 and 3.7 GHz the LOP peak is 0.352 V, 2 mV over the 0.35 V budget of the plan, since the quad grew.
 
 | Corner    | frf     | Amplitude imbalance | Phase imbalance | LO peak LOP / LON | Quad current |
@@ -320,73 +362,88 @@ configurations simulate that netlist; the mixer_core configuration simulates Mag
 
 ![Drawn mixer core](doc/plots/mixer_core_layout.png)
 
-The table gives the drawn core's checks from the run above.
-
 The drawn core (`signoff/mixer_core.toml`, kind analog) passed DRC with zero errors, LVS with a match
 and its capacitance extraction (75.7 fF of wiring capacitance in all, 458.75 um2 of cell area), and
 its one row, core_lo_rf_iso, read 99.7 to 103.5 dB at 2.0 GHz and
 92.6 to 94.5 dB at 3.7 GHz over the four corners (Magic's netlist, every other block a schematic); the layout fault (a quad drain on the wrong IF rail)
 failed lvs, so the faults check caught it.
 
+
 ## 6 Running it
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout,
-Magic and netgen, Python 3 with the packages in `requirements.txt` (gdstk draws the core), and
-`signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+The project needs ngspice 45 with OSDI, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`
+(`ihp-sg13g2`), KLayout, Magic and netgen, Python 3 with the packages in `requirements.txt` (gdstk
+draws the core), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in
+`signoff/pending`. make compiles the model to `build/model/docmixfe.osdi` before every sign-off,
+because signoff loads it in every run but never builds it.
 
 Two commands do everything on a fresh machine:
 
 | Command     | What it does                                                                        |
 |-------------|-------------------------------------------------------------------------------------|
 | `make run`  | conversion bench at tt at both band edges; prints the gain and writes `doc/plots/conv_spectrum.png` |
-| `make test` | the pytest cases, the core's GDS and its joined extraction, then `signoff run` of every configuration in `signoff/` |
+| `make test` | the pytest cases, the core's GDS and its joined extraction, the model, then `signoff run` of every configuration in `signoff/` |
 
 These targets make the records that are too long for CI:
 
 | Command                  | What it does                                                             |
 |--------------------------|--------------------------------------------------------------------------|
-| `make crossings`         | s11, startup, cmfb_loop and conv at the four corner crossings            |
-| `make iip2`              | twotone at every corner and both band edges, no mismatch                 |
-| `make iip2-draws`        | twotone, 20 fixed-seed draws at slow_hot at both band edges              |
+| `make iip2`              | transistor twotone at every corner and both band edges, no mismatch      |
+| `make iip2-compare`      | ten fixed-seed draws at slow_hot at both band edges, transistor twotone and model, and the table of pairs |
+| `make iip2-draws`        | transistor twotone, 20 fixed-seed draws at slow_hot at both band edges   |
 | `make iip2-contributors` | ideal balun, one-tone floor, injected common mode, buffer alone          |
+| `make model-bench`       | the model bench at every corner and both band edges                      |
+| `make datasheet`         | the datasheet's benches, then its tables (`doc/datasheet_tables.rst`) and plots; the tables also read the sign-off folder of `make test` and the records of `make iip2` |
+| `make crossings`         | s11, startup, cmfb_loop and conv at the four corner crossings            |
+| `make s2d-kick`          | startup with the S2D reference's kick device disabled, in a copy         |
 | `make balun`, `make ind-q` | LO balun figures, Q of the peaking inductor model                      |
 | `make layout-plot`       | the layout picture in `doc/plots/`                                       |
 
 `make sim BENCH=s11 CORNER=slow_cold` runs one bench at one corner while designing, and `make gmid`
 regenerates the device tables. CI runs `.ci/run`, which checks the tools, installs the Python
-packages and calls `make test`; it fails unless every sign-off ends in PASS or OPEN.
+packages and calls `make test`; it fails unless every sign-off ends in PASS or OPEN. docmixfe has no
+logic beyond the two static inverters that decode GAIN, so no logic testbench or digital flow
+applies.
 
 ## 7 Benches
 
 Every bench is a plain ngspice deck in `bench/`, fed through a real source impedance and loaded by the
-next stage. Transient figures come from coherent FFTs and least-squares tone fits in `meas/` (Python).
-The table gives the time of each bench run of the docmixfe sign-off above (`make times`, which is
-`scripts/bench_times.py`).
+next stage, or a command bench in `model/` (model, iip2) that writes its own decks around the
+sign-off's netlists. Transient figures come from coherent FFTs and least-squares tone fits in
+`meas/` (Python). conv records 200 ns and reads its gain from 100 ns on, after two 50 ns windows
+agree within 0.05 dB (they agree within 0.01 dB there; 0.001 dB from 150 ns), and lo_leak records
+100 ns, where its last two windows agree within 0.02 dB. Mismatch runs of conv skip the low range,
+because the gain step is not a mismatch row. The table gives the time of each bench run of the
+docmixfe sign-off of the second clean-clone CI run, of commit 2a81d92 (section 3 gives its figures, equal to those of 8c2c86c) (`make times`, which is `scripts/bench_times.py`).
 
 | Bench | Runs | Median (s) | Longest (s) | Total (CPU min) |
 |-------|------|------------|-------------|-----------------|
-| cmfb_loop | 4 | 28 | 32 | 1.9 |
-| conv | 48 | 76 | 257 | 67.4 |
-| lo_leak | 48 | 34 | 40 | 21.9 |
-| noise | 1 | 40 | 40 | 0.7 |
-| s11 | 4 | 1 | 1 | 0.0 |
-| startup | 4 | 1 | 2 | 0.1 |
-| twotone | 8 | 762 | 789 | 153.5 |
+| cmfb_loop | 4 | 83 | 89 | 5.6 |
+| conv | 48 | 192 | 799 | 205.8 |
+| iip2 | 808 | 3 | 6 | 46.0 |
+| lo_leak | 48 | 48 | 61 | 31.8 |
+| model | 8 | 331 | 352 | 35.4 |
+| noise | 1 | 69 | 69 | 1.1 |
+| s11 | 4 | 1 | 2 | 0.1 |
+| startup | 4 | 10 | 10 | 0.7 |
 
-Each time is the wall time of one ngspice run with its post script, with the other sign-offs running
-beside it; a twotone run's total counts both of its processes. The spec check of docmixfe took
-1516 s and the whole .ci/run 25.6 minutes (1537 s), within the 30 minute aim. The CI run of commit
-fba094a on the earlier machine (8 Xeon cores at 2.0 GHz, Magic's netlist of the core) took
-73 minutes, with conv at a median of 284 s. The last three runs of `make iip2-draws` shared the cores
-with the first eight minutes or less of this run. A second `.ci/run` on a clean clone of commit
-f0e852b, which changes only documents and the pending list's text, ran with nothing beside it in
-1495 s and gave every figure of every configuration the same to the last digit.
-Mismatch runs of conv skip the low range, because the gain step is not a mismatch row.
+Each time is the wall time of one run with its post script, with the other sign-offs running beside
+it (crossing_ss_bcs ran its 24 conv runs at the same time) and two twotone records of
+`make iip2-compare` at nice 19 on the same cores; a command bench's time is that of its whole
+command. The docmixfe bench runs total 326.5 minutes so counted, against the 200 CPU-min aim
+(design review DR23), so the aim is not shown met and stays on the pending list. Because every
+figure is a wall time taken with about 20 processes on 8 cores, it overstates the CPU time: conv
+took a median of 192 s here against 76 s for a 300 ns record in the CI run of commit 3c3af05. The
+spec check of docmixfe took 2496 s and the whole .ci/run 42.2 minutes (2531 s, exit 0). The first
+clean-clone run, of commit 8c2c86c, took 39.1 minutes and counted 299 CPU-min; it gave every row
+the same figure to the last digit (values.csv compared), and its verdict was FAIL only because the
+pending list still held three rows under which nothing failed and lacked iip2_yield. Between the two
+runs only documents, the pending list and the datasheet generator changed.
 
 ## 8 Open items
 
 `signoff/pending` lists every row that is not met and every part that is not built yet. The design
-review of the plan and of the first circuit, with the cover of each fault, is in
-`doc/design_review.rst`, the IIP2 budget in `doc/iip2_budget.rst`, and the design failures met so far
-in `doc/failures.rst`.
+review of the plan, of the first circuit and of the drawn core, with the cover of each fault, is in
+`doc/design_review.rst`, the IIP2 budget in `doc/iip2_budget.rst`, the design failures met so far
+in `doc/failures.rst`, and the datasheet in `doc/datasheet.rst`.
