@@ -166,9 +166,10 @@ The table gives the model's draws of the run above (100 fixed-seed draws, seed 1
 
 The yield misses 95 % at slow_cold at both band edges, where 7 and 6 draws read under +25 dBm,
 and at fast_cold and 3.7 GHz, where 7 draws fail the record's slope check (none of the draws with a
-figure is under +25 dBm there). The row stays on the pending list. At slow_hot the model reads
-quad-led draws 6 to 10 dB under the transistors (below), so the model is likely pessimistic where
-the quad leads, but no transistor draws at slow_cold were run on this circuit.
+figure is under +25 dBm there). The row stays on the pending list. Beside the transistors at
+slow_hot (below) the model reads the quad-led draws at 2.0 GHz 6 to 10 dB low and three draws at
+3.7 GHz 15 to 18 dB high, so its error has no single sign, and no transistor draws at slow_cold
+were run on this circuit.
 
 ![Model IIP2 draws at the lowest-yield point](doc/plots/iip2_histogram.png)
 
