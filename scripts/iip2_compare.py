@@ -10,24 +10,10 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from iip2_draws_table import NAME, figures  # noqa: E402
+
 LIMIT_DB = 3.0
-NAME = re.compile(r"^(?P<corner>[a-z_]+?)_frf_(?P<frf>[0-9.e+]+?)(?:_sample_(?P<sample>\d+))?$")
-
-
-def figures(path):
-    """name = value lines of a post or command log, and its failure line if any."""
-    values, failure = {}, None
-    with open(path) as handle:
-        for line in handle:
-            if line.startswith("measurement failed:"):
-                failure = line.split(":", 1)[1].strip()
-            elif " = " in line:
-                name, value = line.split(" = ", 1)
-                try:
-                    values[name.strip()] = float(value)
-                except ValueError:
-                    continue
-    return values, failure
 
 
 def runs(folder, log_name):

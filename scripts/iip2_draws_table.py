@@ -23,7 +23,10 @@ def figures(path):
                 failure = line.split(":", 1)[1].strip()
             elif " = " in line:
                 name, value = line.split(" = ", 1)
-                values[name.strip()] = float(value)
+                try:
+                    values[name.strip()] = float(value)
+                except ValueError:
+                    continue
     return values, failure
 
 

@@ -9,15 +9,14 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.lines import Line2D  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import datasheet_tables as tables  # noqa: E402
 from meas import rawfile  # noqa: E402
+from plot_gain_freq import COLOURS, legend_handles  # noqa: E402
 
-COLOURS = {"tt": "#1f77b4", "slow_hot": "#d62728", "slow_cold": "#2ca02c", "fast_cold": "#9467bd"}
 RANGES = (("s11_high.raw", "high", "-"), ("s11_low.raw", "low", "--"))
 
 
@@ -50,14 +49,6 @@ def s11_limit(config):
     if len(rows) != 1:
         raise tables.DatasheetError(f"expected one s11 row with a max, found {len(rows)}")
     return float(rows[0]["max"])
-
-
-def legend_handles(corners, extra):
-    """One entry a corner by colour and one a range by line style."""
-    handles = [Line2D([], [], color=COLOURS.get(corner), label=corner) for corner in corners]
-    handles += [Line2D([], [], color="grey", linestyle=style, label=f"{label} range")
-                for _, label, style in RANGES]
-    return handles + extra
 
 
 def main():
