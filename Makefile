@@ -29,12 +29,14 @@ test: deps pytest layout model signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The sign-offs run side by side, so the short ones take the cores that the
-# last twotone runs of docmixfe leave idle; their logs are printed after.
+# The sign-offs run side by side and their logs are printed after. Each one's
+# CPU time, its simulators' included, goes to build/signoff-NAME.cpu for
+# make times.
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	    signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	    /usr/bin/time -f 'user_s = %U\nsystem_s = %S\nwall_s = %e' -o build/signoff-$$(basename $$config .toml).cpu \
+	        signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
 	done; wait
 	@for config in $(CONFIGS); do \
 	    cat build/signoff-$$(basename $$config .toml).log; \
@@ -155,7 +157,7 @@ datasheet-tables: deps
 
 # Run time of every bench run of the last sign-off.
 times:
-	$(PYTHON) scripts/bench_times.py build/signoff/docmixfe/spec
+	$(PYTHON) scripts/bench_times.py build/signoff/docmixfe/spec build/signoff-*.cpu
 
 gmid:
 	$(PYTHON) gmid/gmid.py

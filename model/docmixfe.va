@@ -68,7 +68,8 @@ module docmixfe_va(rfin, lop, lon, ifp, ifn, gain, iref, vdd, vss);
     parameter real buf_gain      = -2.7;                    // V/V, loaded
     parameter real buf_sat       = 100     from (0:inf);    // V, loaded output
     parameter real buf_c3        = 0;                       // 1/V2
-    parameter real buf_k2        = 0;                       // 1/V
+    parameter real buf_k2        = 0;                       // 1/V, in phase at f_if
+    parameter real buf_k2_q      = 0;                       // 1/V, quadrature at f_if
     parameter real buf_open      = 1.0     from (0:inf);    // open over loaded output
     parameter real out_g         = 2e-3    from (0:inf);    // S a side
     parameter real out_c         = 0;                       // F a side
@@ -224,9 +225,13 @@ module docmixfe_va(rfin, lop, lon, ifp, ifn, gain, iref, vdd, vss);
         I(mix, vss) <+ white_noise(if_noise*if_noise, "if_path");
 
         // ---- IF buffer into the IF load
+        // The buffer's square law passes partly through its output common
+        // mode, whose pole lies near the IF, so its coefficient at f_if is
+        // complex; buf_k2_q is applied through a quarter period at f_if.
         vm = V(mix, vss);
         linear = buf_gain*vm;
-        loaded = buf_sat*tanh((linear + buf_c3*linear*linear*linear)/buf_sat) + buf_k2*vm*vm;
+        loaded = buf_sat*tanh((linear + buf_c3*linear*linear*linear)/buf_sat)
+               + buf_k2*vm*vm + buf_k2_q*ddt(vm*vm)/omega_if;
         opened = buf_open*loaded;
         I(ifp, vss) <+ out_g*(V(ifp, vss) - if_dc - 0.5*opened) + out_c*ddt(V(ifp, vss));
         I(ifn, vss) <+ out_g*(V(ifn, vss) - if_dc + 0.5*opened) + out_c*ddt(V(ifn, vss));

@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TERMS = ("s2d_imb_amp", "s2d_imb_phase",
          "quad_gm_p", "quad_gm_n", "quad_k2_p", "quad_k2_n", "quad_k2_cm",
          "cm_to_diff_re", "cm_to_diff_im", "diff_ohm_re", "diff_ohm_im",
-         "buf_k2")
+         "buf_k2", "buf_k2_q")
 
 # ---- held conditions -----------------------------------------------------------
 # The terms follow the contract's definitions, with these held conditions:
@@ -29,8 +29,9 @@ TERMS = ("s2d_imb_amp", "s2d_imb_phase",
 #     phases' operating points, rather than both at their common mode,
 #   - cm_to_diff, diff_ohm and the gate imbalance come from S-parameters of
 #     each held phase with the gates and outputs free, as means of the phases,
-#   - buf_k2 comes from a DC sweep of the buffer gates in phase P, referred to
-#     the buffer input by its gain at the IF, instead of a two-tone run.
+#   - buf_k2 and buf_k2_q come from DC sweeps of the buffer gates in phase P,
+#     referred to the buffer input by its gain at the IF, instead of a two-tone
+#     run, with the common-mode part carried to the IF as below.
 
 F_IF = 20e6
 QUAD_SPAN = 0.04
@@ -190,6 +191,20 @@ Ebuf_n  buffer_n   rest_n   sweep 0 {buffer_minus}
 Rbuf_p  buffer_p   xdut.xbuffer.gp 1e12
 Rbuf_n  buffer_n   xdut.xbuffer.gn 1e12
 
+* ---- buffer output common mode ---------------------------------------------------
+* The output common mode has a pole near the IF, so the part of the buffer's
+* square law that passes through it is weaker at 20 MHz than in a DC sweep.
+* The F sources hold the common mode at its rest level in a second sweep, and
+* the I sources read its impedance at DC and at the IF.
+Vcm_ref cm_ref     0        0.5
+Bcm_err cm_err     0        V = (v(ifp) + v(ifn))/2 - v(cm_ref)
+Rcm_hold cm_err    cm_sink  1e12
+Vcm_sink cm_sink   0        0
+Fcm_p   ifp        0        vcm_sink 0.5
+Fcm_n   ifn        0        vcm_sink 0.5
+Icm_p   0          ifp      dc 0 ac 0
+Icm_n   0          ifn      dc 0 ac 0
+
 * ---- mixer outputs held in the sweeps -----------------------------------------------
 Vmix_p  mix_p      0        0.6
 Vmix_n  mix_n      0        0.6
@@ -274,6 +289,7 @@ let mix_n = v(xdut.mixn)
 let rest_p = v(xdut.xbuffer.gp)
 let rest_n = v(xdut.xbuffer.gn)
 let pin = v(lo{phase})
+let out_cm = (v(ifp) + v(ifn))/2
 echo "mix_p_{phase} = $&mix_p" >> {values}
 echo "mix_n_{phase} = $&mix_n" >> {values}
 echo "pin_{phase} = $&pin" >> {values}
@@ -281,6 +297,7 @@ set mix_p_{phase} = "$&mix_p"
 set mix_n_{phase} = "$&mix_n"
 set rest_p_{phase} = "$&rest_p"
 set rest_n_{phase} = "$&rest_n"
+set out_cm_{phase} = "$&out_cm"
 """
 
 # Each output is held at its own level, the mean of the two phases, and each
@@ -308,6 +325,24 @@ let drain_p = -i(vmix_p)
 let drain_n = -i(vmix_n)
 let out = v(ifp) - v(ifn)
 write dc.raw drain_p drain_n out
+
+* ---- buffer sweep with the output common mode held, phase P
+alter vcm_ref dc = $out_cm_p
+alter rcm_hold = 1m
+dc vtime {start_p:g} {end_p:g} {step:g}
+let out = v(ifp) - v(ifn)
+write dc_held.raw out
+alter rcm_hold = 1e12
+
+* ---- output common-mode impedance, gates forced, phase P
+alter vtime dc = {rest_p:g}
+alter icm_p ac = 1
+alter icm_n ac = 1
+ac lin 3 {low_freq:g} {fif:.6e}
+let out_cm = (v(ifp) + v(ifn))/2
+write zcm.raw out_cm
+alter icm_p ac = 0
+alter icm_n ac = 0
 echo "finished = 1" >> {values}
 """
 
@@ -350,12 +385,15 @@ def second_part(frf, levels, values="draw.par"):
         lines.append(SMALL_SIGNAL.format(phase=phase, time=REST[phase], fif=F_IF, frf=frf,
                                          impedances=" ".join(impedance_names()),
                                          op_plot=f"op{index}", values=values))
-    lines.append(GATE_SWEEP.format(values=values, end=SWEEP_END, step=SWEEP_STEP))
+    lines.append(GATE_SWEEP.format(values=values, end=SWEEP_END, step=SWEEP_STEP,
+                                   start_p=PHASE_SPAN["p"][0], end_p=PHASE_SPAN["p"][1],
+                                   rest_p=REST["p"], low_freq=CM_LOW_FREQ, fif=F_IF))
     return "".join(lines)
 
 
 # ---- ngspice session -------------------------------------------------------------
 
+CM_LOW_FREQ = 1e3
 QUAD_BOUND = 1e-5
 COMMON_BOUND = 1e-3
 BUFFER_BOUND = 1e-4
@@ -572,19 +610,54 @@ def quad_terms(drive, drain_p, drain_n):
     return {"gm": diff_fit[1], "k2": diff_fit[2], "k2_cm": common_fit[2]}
 
 
-def buffer_k2(drive, out, buffer_if):
+def buffer_k2(drive, out, buffer_if, held=None, cm_ratio=0.0):
     """Second-order coefficient referred to the buffer's differential input.
 
     The sweep drives the inverter gates, so the coefficient is scaled by the
     input coupling at the IF, the buffer's IF gain over its gain from the gates.
+    held is the output of the sweep with the output common mode held. The part
+    that passes through the common mode is carried to the IF by cm_ratio, the
+    common-mode impedance at the IF over that at DC. The result is complex:
+    buf_k2 is its part in phase with the square of the input, buf_k2_q the part
+    in quadrature at the IF.
     """
     gate = BUFFER_SPAN * np.asarray(drive)
     fit_ = fit_polynomial(gate, out, BUFFER_ORDER, BUFFER_BOUND)
     if fit_[1] == 0:
         raise DrawError("the buffer output does not move with its gates")
+    direct = fit_[2]
+    if held is not None:
+        direct = fit_polynomial(gate, held, BUFFER_ORDER, BUFFER_BOUND)[2]
+    at_if = direct + (fit_[2] - direct) * complex(cm_ratio)
     coupling = abs(buffer_if) / abs(fit_[1])
     return {"buffer_gain": float(np.sign(fit_[1])) * abs(buffer_if), "buffer_coupling": coupling,
-            "buf_k2": fit_[2] * coupling ** 2}
+            "buf_k2_dc": fit_[2] * coupling ** 2,
+            "buf_k2": at_if.real * coupling ** 2, "buf_k2_q": at_if.imag * coupling ** 2}
+
+
+def read_held_sweep(path):
+    """Buffer output of the phase P sweep with the output common mode held."""
+    plot = _plot(path)
+    time = np.real(plot.scale)
+    if len(time) != SWEEP_POINTS:
+        raise DrawError(f"{path}: sweep has {len(time)} points, not {SWEEP_POINTS}")
+    return np.real(_vector(plot, path, "out"))
+
+
+def read_cm_ratio(path):
+    """Output common-mode impedance at the IF over that at CM_LOW_FREQ."""
+    plot = _plot(path)
+    freqs = np.real(plot.scale)
+    values = _vector(plot, path, "out_cm")
+    found = []
+    for target in (CM_LOW_FREQ, F_IF):
+        index = int(np.argmin(np.abs(freqs - target)))
+        if abs(freqs[index] - target) > 1e-6 * target:
+            raise DrawError(f"{path}: no point at {target:.4g} Hz")
+        found.append(complex(values[index]))
+    if abs(found[0]) == 0:
+        raise DrawError(f"{path}: the output common mode does not move")
+    return found[1] / found[0]
 
 
 # ---- draw ----------------------------------------------------------------------
@@ -601,8 +674,8 @@ def measure_details(header, netlist, folder, frf, corner=None):
 
 
 def _clear(folder):
-    for stale in ("draw.par", "pins.raw", "source.raw", "dc.raw", "sp_p.raw", "sp_n.raw",
-                  "model_lo.raw"):
+    for stale in ("draw.par", "pins.raw", "source.raw", "dc.raw", "dc_held.raw", "zcm.raw",
+                  "sp_p.raw", "sp_n.raw", "model_lo.raw"):
         path = os.path.join(folder, stale)
         if os.path.exists(path):
             os.remove(path)
@@ -642,12 +715,15 @@ def measure_all(header, netlist, folder, frf):
 
     # ---- per-draw terms
     sweeps = read_sweeps(os.path.join(folder, "dc.raw"))
+    held = read_held_sweep(os.path.join(folder, "dc_held.raw"))
+    cm_ratio = read_cm_ratio(os.path.join(folder, "zcm.raw"))
     phases = {}
     for phase in "pn":
         transfers = phase_transfers(read_impedances(os.path.join(folder, f"sp_{phase}.raw"), frf))
         drive_, (drain_p, drain_n, out) = sweeps[phase]
         transfers.update(quad_terms(drive_, drain_p, drain_n))
-        transfers.update(buffer_k2(drive_, out, transfers["buffer_if"]))
+        if phase == "p":
+            transfers.update(buffer_k2(drive_, out, transfers["buffer_if"], held, cm_ratio))
         phases[phase] = transfers
 
     def mean(key):
@@ -662,8 +738,10 @@ def measure_all(header, netlist, folder, frf):
              "quad_k2_cm": mean("k2_cm"),
              "cm_to_diff_re": cm_to_diff.real, "cm_to_diff_im": cm_to_diff.imag,
              "diff_ohm_re": diff_ohm.real, "diff_ohm_im": diff_ohm.imag,
-             "buf_k2": phases["p"]["buf_k2"]}
-    details = {"gate_gain": abs(gate_p - gate_n), "buffer_gain": phases["p"]["buffer_gain"],
+             "buf_k2": phases["p"]["buf_k2"], "buf_k2_q": phases["p"]["buf_k2_q"]}
+    details = {"buf_k2_dc": phases["p"]["buf_k2_dc"],
+               "cm_ratio_re": cm_ratio.real, "cm_ratio_im": cm_ratio.imag,
+               "gate_gain": abs(gate_p - gate_n), "buffer_gain": phases["p"]["buffer_gain"],
                "buffer_coupling": phases["p"]["buffer_coupling"],
                "mix_ohm_re": mean("mix_ohm").real, "mix_ohm_im": mean("mix_ohm").imag,
                "lo_peak_p": drive["peak_p"], "lo_peak_n": drive["peak_n"]}

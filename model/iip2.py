@@ -26,7 +26,7 @@ ZERO_IMBALANCE = {"s2d_imb_amp": 0.0, "s2d_imb_phase": 0.0}
 ZERO_QUAD = {"quad_k2_p": 0.0, "quad_k2_n": 0.0}
 ZERO_COMMON = {"quad_k2_cm": 0.0}
 ZERO_PATH = {"cm_to_diff_re": 0.0, "cm_to_diff_im": 0.0}
-ZERO_BUFFER = {"buf_k2": 0.0}
+ZERO_BUFFER = {"buf_k2": 0.0, "buf_k2_q": 0.0}
 CONTRIBUTORS = {
     "quad": {**ZERO_IMBALANCE, **ZERO_COMMON, **ZERO_BUFFER},
     "s2d_lo": {**ZERO_QUAD, **ZERO_PATH, **ZERO_BUFFER},

@@ -7,15 +7,34 @@
 # log) adds that process's time to the CPU total. A command bench's run (model,
 # iip2) is timed from its command line (command.log.cmd) to the last line of
 # its log (command.log); its decks run one after another inside that time.
+# These are wall times, so on a loaded machine they overstate the CPU time.
+# The CPU records that make signoff writes (build/signoff-NAME.cpu, from
+# /usr/bin/time, every simulator of the run included) give the CPU totals.
 # Usage:
-#   python3 scripts/bench_times.py build/signoff/docmixfe/spec
+#   python3 scripts/bench_times.py build/signoff/docmixfe/spec build/signoff-*.cpu
 
 import collections
 import os
 import sys
 
 
+def cpu_record(path):
+    """User and system seconds of one sign-off run, from /usr/bin/time."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if " = " in line:
+                name, _, value = line.partition(" = ")
+                values[name.strip()] = float(value)
+    missing = [name for name in ("user_s", "system_s", "wall_s") if name not in values]
+    if missing:
+        raise SystemExit(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
 def main():
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: bench_times.py RUN_FOLDER [CPU_RECORD ...]")
     root = sys.argv[1]
     times = collections.defaultdict(list)
     extra = collections.defaultdict(float)
@@ -38,13 +57,30 @@ def main():
                     extra[bench] += os.path.getmtime(second[:-3] + ".log") - os.path.getmtime(second)
     if not times:
         raise SystemExit(f"no runs under {root}")
-    print("| Bench | Runs | Median (s) | Longest (s) | Total (CPU min) |")
+    print("| Bench | Runs | Median (s) | Longest (s) | Total (min) |")
     print("|-------|------|------------|-------------|-----------------|")
     for bench, values in times.items():
         values.sort()
         median = values[len(values) // 2]
         total = (sum(values) + extra[bench]) / 60
         print(f"| {bench} | {len(values)} | {median:.0f} | {values[-1]:.0f} | {total:.1f} |")
+
+    records = sys.argv[2:]
+    if not records:
+        return
+    print()
+    print("| Sign-off run | CPU (min) | Wall (min) |")
+    print("|--------------|-----------|------------|")
+    total = 0.0
+    for path in records:
+        if not os.path.isfile(path):
+            raise SystemExit(f"no CPU record {path}")
+        values = cpu_record(path)
+        minutes = (values["user_s"] + values["system_s"]) / 60
+        total += minutes
+        name = os.path.basename(path)[len("signoff-"):-len(".cpu")]
+        print(f"| {name} | {minutes:.1f} | {values['wall_s'] / 60:.1f} |")
+    print(f"| all | {total:.1f} | |")
 
 
 if __name__ == "__main__":

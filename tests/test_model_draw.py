@@ -187,6 +187,49 @@ def test_buffer_k2_is_referred_to_the_buffer_input():
     assert found["buffer_coupling"] == pytest.approx(coupling, rel=1e-6)
     assert found["buf_k2"] == pytest.approx(6e-3 * coupling ** 2, rel=1e-5)
     assert found["buffer_gain"] == pytest.approx(-abs(-1.6 + 0.1j))
+    assert found["buf_k2_q"] == 0
+
+
+def test_buffer_k2_carries_the_common_mode_part_to_the_if():
+    drive = np.linspace(-1, 1, draw.SWEEP_POINTS)
+    gate = draw.BUFFER_SPAN * drive
+    free = -2.0 * gate + 8e-3 * gate ** 2 + 0.5 * gate ** 3
+    held = -2.0 * gate + 2e-3 * gate ** 2 + 0.5 * gate ** 3
+    ratio = 0.44 - 0.43j
+    found = draw.buffer_k2(drive, free, -2.0, held, ratio)
+    assert found["buffer_coupling"] == pytest.approx(1.0)
+    assert found["buf_k2_dc"] == pytest.approx(8e-3, rel=1e-5)
+    assert found["buf_k2"] == pytest.approx(2e-3 + 6e-3 * 0.44, rel=1e-5)
+    assert found["buf_k2_q"] == pytest.approx(-6e-3 * 0.43, rel=1e-5)
+    swapped = draw.buffer_k2(drive, held, -2.0, free, ratio)
+    assert swapped["buf_k2"] == pytest.approx(8e-3 - 6e-3 * 0.44, rel=1e-5)
+    assert swapped["buf_k2_q"] == pytest.approx(6e-3 * 0.43, rel=1e-5)
+
+
+def test_held_sweep_and_common_mode_ratio_from_raw_files(tmp_path):
+    drive = np.linspace(-1, 1, draw.SWEEP_POINTS)
+    path = str(tmp_path / "dc_held.raw")
+    write_raw(path, ["v(v-sweep)", "out"], [np.arange(draw.SWEEP_POINTS, dtype=float), -0.1 * drive],
+              plotname="DC transfer characteristic")
+    assert draw.read_held_sweep(path)[0] == pytest.approx(0.1)
+    short = str(tmp_path / "short.raw")
+    write_raw(short, ["v(v-sweep)", "out"], [np.arange(5, dtype=float), np.zeros(5)],
+              plotname="DC transfer characteristic")
+    with pytest.raises(draw.DrawError, match="points"):
+        draw.read_held_sweep(short)
+
+    freqs = np.array([draw.CM_LOW_FREQ, 1e7, draw.F_IF])
+    zcm = str(tmp_path / "zcm.raw")
+    write_raw(zcm, ["frequency", "out_cm"], [freqs.astype(complex), np.array([5900, 4100 - 2400j, 2600 - 2500j])],
+              plotname="AC Analysis")
+    assert draw.read_cm_ratio(zcm) == pytest.approx((2600 - 2500j) / 5900)
+    shifted = str(tmp_path / "shifted.raw")
+    write_raw(shifted, ["frequency", "out_cm"], [(freqs * 1.1).astype(complex), np.ones(3, dtype=complex)],
+              plotname="AC Analysis")
+    with pytest.raises(draw.DrawError, match="no point"):
+        draw.read_cm_ratio(shifted)
+    with pytest.raises(draw.DrawError):
+        draw.read_cm_ratio(str(tmp_path / "no_such.raw"))
 
 
 # ---- missing or broken output ------------------------------------------------------
@@ -339,5 +382,5 @@ def test_terms_file_round_trip(tmp_path):
         lines = handle.read().splitlines()
     with open(path, "w") as handle:
         handle.write("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(draw.DrawError, match="buf_k2"):
+    with pytest.raises(draw.DrawError, match="buf_k2_q"):
         draw.read_terms(path)

@@ -121,6 +121,18 @@ def test_sign_of_the_phase_n_k2_matters_against_phase_p(model, tmp_path):
     assert alike["iip2_dbm"] < opposed["iip2_dbm"] - 10
 
 
+def test_buffer_quadrature_term_adds_in_quadrature(model, tmp_path):
+    # One unit of buf_k2_q gives the IF product of one unit of buf_k2 a
+    # quarter period later, so the two alone read alike and together 3 dB lower.
+    runs = {"phase": dict(TERMS, buf_k2=0.02), "quadrature": dict(TERMS, buf_k2_q=0.02),
+            "both": dict(TERMS, buf_k2=0.02, buf_k2_q=0.02)}
+    found = {name: record.twotone(terms, str(tmp_path / name), F_RF) for name, terms in runs.items()}
+    for result in found.values():
+        assert result["im2_ok"], result.get("slope_error")
+    assert found["quadrature"]["iip2_dbm"] == pytest.approx(found["phase"]["iip2_dbm"], abs=0.15)
+    assert found["phase"]["iip2_dbm"] - found["both"]["iip2_dbm"] == pytest.approx(3.01, abs=0.15)
+
+
 def test_compression_gives_gain_and_a_1db_point(model, tmp_path):
     terms = dict(TERMS, rf_sat_hi=0.3)
     found = record.compression(terms, str(tmp_path), F_RF, "high", levels=(-40, -30, -20, -15, -10, -5))

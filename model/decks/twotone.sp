@@ -51,8 +51,11 @@ Rload   probe_out 0     1k
 
 * The 20 MHz IM2 line lies 80 to 120 dB under the tones. trtol holds every step
 * at tmax, because uneven steps spread the strong lines into the weak ones,
-* and the tolerances lie far below those of the transistor benches.
-.options method=gear reltol=1e-6 vntol=1e-10 abstol=1e-15 trtol=1e4 itl4=100
+* and the tolerances lie far below those of the transistor benches. Gear at 20
+* steps an RF period left a floor about 95 dB under the tones, which broke the
+* IM2 slope of draws above +50 dBm; trapezoidal steps read as gear at 40 steps
+* within 0.2 dB, in half the time.
+.options method=trap reltol=1e-6 vntol=1e-10 abstol=1e-15 trtol=1e4 itl4=100
 
 .control
 pre_osdi @OSDI@
