@@ -33,7 +33,8 @@ Rgain   gain_drive gain 1k
 Xdut    rfin lop lon ifp ifn gain iref vdd 0        docmixfe
 Xload   ifp ifn 0                                   if_load
 
-.options method=gear reltol=1e-4
+* Trapezoidal steps held at tmax, as in the conversion testbench.
+.options method=trap reltol=1e-4 trtol=1e4
 .control
 set num_threads=1
 echo "flo = $&flo_c" > lo_leak.par

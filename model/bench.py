@@ -52,6 +52,11 @@ def conversion_deck(folder, frf, name, includes, dut, options="", preload=""):
                       SAVE="v(ifp) v(ifn) v(lop) v(lon) i(vtap)", TSTOP=f"{TSTOP:.6g}", NAME=name)
 
 
+# Both conversion runs take the conversion testbench's steps: trapezoidal,
+# held at tmax.
+OPTIONS = ".options method=trap reltol=1e-4 trtol=1e4"
+
+
 def transistors(header, netlist, folder, frf):
     """Transistor conversion run of both ranges."""
     os.makedirs(folder, exist_ok=True)
@@ -59,7 +64,8 @@ def transistors(header, netlist, folder, frf):
     includes = "\n".join([f".include {header}", f".include {netlist}",
                           f".include {fit.ROOT}/circuit/docmixfe.sp"])
     deck = conversion_deck(folder, frf, "transistors", includes,
-                           "Xdut    rfin lop lon ifp ifn gain iref vdd 0        docmixfe")
+                           "Xdut    rfin lop lon ifp ifn gain iref vdd 0        docmixfe",
+                           options=OPTIONS)
     fit.run(deck)
 
 
@@ -68,7 +74,7 @@ def model_conversion(terms, folder, frf, vdd):
     deck = conversion_deck(folder, frf, "model", f".param vdd = {vdd}",
                            "Nmodel  rfin lop lon ifp ifn gain iref vdd 0        docmixfe_model\n"
                            + record.card(terms),
-                           options=".options method=gear reltol=1e-4",
+                           options=OPTIONS,
                            preload=f"pre_osdi {fit.OSDI}")
     fit.run(deck, plain=True)
 
