@@ -42,7 +42,8 @@ marked pending in the sign-off pending list is not yet judged.
        common mode held down at 20 MHz, common-mode conversion in the per-draw
        block simulations.
      - iip2_yield through the model, whose per-draw block runs read the
-       common-mode-to-differential transfer at 20 MHz; the quad_half_width
+       common-mode-to-differential transfer and the buffer's own square law
+       at 20 MHz (doc/failures.rst, section 22); the quad_half_width
        fault on iip2_model_nominal; buffer matching from a 20-draw block
        run.
    * - DR3
@@ -298,8 +299,13 @@ each fault with its failing case, the fix taken and what covers it now.
        the project row iip2_model_nominal). conv records 200 ns and discards
        100 ns (its two 50 ns windows agree within 0.01 dB there), lo_leak
        records 100 ns (its last two windows agree within 0.02 dB), and one
-       kit ngspice run serves each IIP2 draw.
-     - ``make times`` and the wall time of .ci/run in the README.
+       kit ngspice run serves each IIP2 draw. conv, lo_leak and the model
+       bench's conversion runs take trapezoidal steps held at tmax, which
+       cost 0.4 of gear's CPU time and read the gain nearer a run at half
+       the step (doc/failures.rst, section 24).
+     - ``make signoff`` records each sign-off run's CPU time with
+       /usr/bin/time; ``make times`` adds them up, and the README gives the
+       total and the wall time of .ci/run.
    * - DR24
      - cg_hi_mc read 21.38 dB in its worst draw; at ss, 1.08 V, 85 C with
        bcs passives six of twenty draws read under 21 dB at 3.7 GHz.

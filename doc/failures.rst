@@ -379,3 +379,66 @@ within 0.01 and 0.02 dB), the transistor twotone left CI and each IIP2 draw
 takes one kit ngspice run. The count is a sum of wall times taken with
 about 20 processes on the 8 cores, so it overstates the CPU time, and a
 count on a quiet machine was not made.
+
+21 Model record floor broke the IM2 slope above +50 dBm
+========================================================
+
+At fast_cold and 3.7 GHz, seven model draws with both levels between +51 and
++68 dBm failed the record's slope check (1.33 to 2.86 dB/dB), so they counted
+as misses of iip2_yield. The record ran gear at 20 steps an RF period, which
+left a floor about 95 dB under the tones: draw 85 read +40.3 and +52.4 dBm at
+-50 and -40 dBm a tone. Trapezoidal steps at the same 20 a period read that
+draw +61.5 and +61.7 dBm, within 0.2 dB of gear at 40 steps, in half the
+time, and read the slow_cold draws 14 and 84 (+23.16 and +24.35 dBm) as gear
+did. The model's two-tone record now takes trapezoidal steps.
+
+22 Buffer square law read at DC
+===============================
+
+The model's buf_k2 came from a DC sweep of the buffer gates. In the buffer
+testbench at slow_cold (buffer_im2 with its own draws, the gates free) the
+15 and 35 MHz tones of draw 3 gave a coefficient of 0.0124 1/V at the buffer
+input, where a DC sweep of the same draw gave 0.0212 (+4.6 dB); over five
+draws the DC figure read 0.4 to 6.4 dB high. With the gates forced the
+20 MHz coefficient was about half the DC one, and with the output common
+mode held by an ideal loop the DC sweep read a quarter of it. The buffer's
+output common mode has a pole near 18 MHz (gates forced, slow_cold:
+5.9 kohm at DC, 2.6 - j2.5 kohm at 20 MHz), so the part of the square law
+that reaches the differential output through the common mode is smaller
+and late at the IF. That part had led six of the seven slow_cold draws under
++25 dBm. Each draw now sweeps the buffer free and with its output common
+mode held, reads the common-mode impedance at 1 kHz and 20 MHz, and passes
+held + (free - held) Z(20 MHz)/Z(1 kHz) to the model, in phase (buf_k2) and
+in quadrature (buf_k2_q, applied a quarter period later at the IF). On the
+five draws this reads 0.4 to 2.5 dB over the forced 20 MHz record.
+
+23 Quad square law read at the held level
+=========================================
+
+The quad's differential square-law coefficient was measured with the
+conducting pin at its held level and spread over the LO cycle by the
+nominal square-law shape. Gate sweeps of draw 10004 (slow_hot, 2.0 GHz) at
+31 pin levels showed otherwise. Phase P's coefficient crossed zero near its
+held level and peaked at -8.5e-6 A/V^2 near 0 V, where the pair turns off,
+and phase N's read 1.2e-5 A/V^2 at its held level but 2.1e-6 as a mean over
+the model's LO cycle. The two cycle means nearly cancel (-1.8e-6 and
++2.1e-6), where the model had carried -0.5e-6 and +5.6e-6. A threshold
+offset moves the coefficient most where the pair turns on and off, which the
+held level never reaches. Each draw now sweeps each pair at nine pin levels
+over its own LO swing, seven gate offsets a level, and passes the cycle
+mean under the model's LO, divided by the mean of the model's square-law
+weight, as quad_k2_p and quad_k2_n. The common-mode coefficient keeps its
+held-level form, since its cycle mean under the model's weight matched the
+sweeps within 2 % on that draw.
+
+24 Transistor transients on gear with its own step control
+===========================================================
+
+conv at slow_hot and 3.7 GHz took 226 CPU s on a quiet machine, with 30 %
+of its time points rejected by gear's step control. The same deck on
+trapezoidal steps held at tmax (20 an RF period) took 93 s and read
+23.695 dB against 23.667 dB. Trapezoidal steps at 40 a period read 23.757 dB
+and gear with trtol = 1 read 23.756 dB (412 s), so the faster run is also
+nearer the converged figure. conv,
+lo_leak (92.98 against 93.01 dB, 22 against 57 s) and both conversion runs
+of the model bench now take trapezoidal steps held at tmax.

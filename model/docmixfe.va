@@ -169,9 +169,10 @@ module docmixfe_va(rfin, lop, lon, ifp, ifn, gain, iref, vdd, vss);
 
         // ---- square-law weights
         // The square-law coefficient follows the second derivative of the LO
-        // pin current. quad_k2_p and quad_k2_n hold at their own phase's held
-        // level, quad_k2_cm as the mean of the two, so c_p and c_n keep the
-        // larger LO swing of one side.
+        // pin current. quad_k2_cm holds at the held levels as the mean of the
+        // two phases, so c_p and c_n keep the larger LO swing of one side.
+        // quad_k2_p and quad_k2_n are fitted so that the weight gives each
+        // pair's mean coefficient over the LO cycle.
         held_p = squaring(quad_on_p, lo_vp, lo_slope);
         held_n = squaring(quad_on_n, lo_vp, lo_slope);
         s_p = squaring(V(lop, vss), lo_vp, lo_slope)/held_p;

@@ -27,6 +27,11 @@ TERMS = ("s2d_imb_amp", "s2d_imb_phase",
 #   - the quad gates are driven about VGQ by sources referred to it,
 #   - each mixer output is held at its own DC level, the mean of its two
 #     phases' operating points, rather than both at their common mode,
+#   - quad_k2_p and quad_k2_n come from gate sweeps of each pair at nine pin
+#     levels over its own LO swing, the other pair idle. A threshold mismatch
+#     moves the coefficient most where the pair turns on and off, not at the
+#     held level, so each term is the mean over the model's LO cycle, divided
+#     by the mean of the model's square-law weight (cycle_k2),
 #   - cm_to_diff, diff_ohm and the gate imbalance come from S-parameters of
 #     each held phase with the gates and outputs free, as means of the phases,
 #   - buf_k2 and buf_k2_q come from DC sweeps of the buffer gates in phase P,
@@ -343,7 +348,21 @@ let out_cm = (v(ifp) + v(ifn))/2
 write zcm.raw out_cm
 alter icm_p ac = 0
 alter icm_n ac = 0
-echo "finished = 1" >> {values}
+"""
+
+# Each pair's square law over its own LO swing, the other pair idle: the
+# gate offset is swept inside, the pin level outside.
+SWING = """* ---- pair {phase} over the LO swing
+alter vtime dc = {rest:g}
+dc voffset {low_offset:g} {high_offset:g} {offset_step:g} {source} {low:.6f} {high:.6f} {step:.6f}
+let drain_p = -i(vmix_p)
+let drain_n = -i(vmix_n)
+let pin = v({pin})
+write swing_{phase}.raw drain_p drain_n pin
+alter {source} dc = {held:.6f}
+"""
+
+LAST = """echo "finished = 1" >> {values}
 """
 
 
@@ -378,7 +397,7 @@ def first_part(frf, values="draw.par"):
                              minus=-GATE_STEP, plus=GATE_STEP, pair=2 * GATE_STEP)
 
 
-def second_part(frf, levels, values="draw.par"):
+def second_part(frf, levels, values="draw.par", swing=None):
     lines = [HOLD.format(lop_p=levels["p"]["on"], lon_p=levels["p"]["idle"],
                          lop_n=levels["n"]["idle"], lon_n=levels["n"]["on"])]
     for index, phase in enumerate("pn", start=2):
@@ -388,12 +407,31 @@ def second_part(frf, levels, values="draw.par"):
     lines.append(GATE_SWEEP.format(values=values, end=SWEEP_END, step=SWEEP_STEP,
                                    start_p=PHASE_SPAN["p"][0], end_p=PHASE_SPAN["p"][1],
                                    rest_p=REST["p"], low_freq=CM_LOW_FREQ, fif=F_IF))
+    if swing is not None:
+        for phase, source, pin in (("p", "vlop_p", "lop"), ("n", "vlon_n", "lon")):
+            low, high = swing[phase]
+            step = (high - low) / (SWING_LEVELS - 1)
+            lines.append(SWING.format(phase=phase, rest=REST[phase], source=source, pin=pin,
+                                      low_offset=-SWING_OFFSET, high_offset=SWING_OFFSET,
+                                      offset_step=SWING_OFFSET / 3, low=low,
+                                      high=high + SWING_MARGIN * step, step=step,
+                                      held=levels[phase]["on"]))
+    lines.append(LAST.format(values=values))
     return "".join(lines)
 
 
 # ---- ngspice session -------------------------------------------------------------
 
 CM_LOW_FREQ = 1e3
+SWING_BOUND = 1e-3
+# Pin levels over each pair's LO swing, padded by SWING_PAD a side, and the
+# gate offsets at each level. The stop lies a little past the last level, so
+# rounding cannot drop it.
+SWING_LEVELS = 9
+SWING_OFFSET = 0.03
+SWING_OFFSETS = 7
+SWING_MARGIN = 1e-3
+SWING_PAD = 1e-3
 QUAD_BOUND = 1e-5
 COMMON_BOUND = 1e-3
 BUFFER_BOUND = 1e-4
@@ -610,6 +648,59 @@ def quad_terms(drive, drain_p, drain_n):
     return {"gm": diff_fit[1], "k2": diff_fit[2], "k2_cm": common_fit[2]}
 
 
+def read_swing(path):
+    """Pin levels and the differential square-law coefficient at each.
+
+    The file holds one gate-offset sweep of SWING_OFFSETS points at each of
+    SWING_LEVELS pin levels, the offset inside.
+    """
+    plot = _plot(path)
+    offset = np.real(plot.scale)
+    drain_p, drain_n, pin = (np.real(_vector(plot, path, name))
+                             for name in ("i(drain_p)", "i(drain_n)", "v(pin)"))
+    expected = SWING_LEVELS * SWING_OFFSETS
+    if len(offset) != expected:
+        raise DrawError(f"{path}: swing sweep has {len(offset)} points, not {expected}")
+    # Near the top of the swing the pair is off and its current lies at the
+    # simulator's floor, so every level's residual is held to the spread of
+    # the level that moves most.
+    levels, k2, residuals, spreads = [], [], [], []
+    for start in range(0, expected, SWING_OFFSETS):
+        inside = slice(start, start + SWING_OFFSETS)
+        if np.ptp(pin[inside]) > 1e-9:
+            raise DrawError(f"{path}: the pin level moves within one offset sweep")
+        x, y = offset[inside], drain_p[inside] - drain_n[inside]
+        fitted = fit_polynomial(x, y, 4, math.inf)
+        residuals.append(np.sqrt(np.mean((y - np.polyval(fitted[::-1], x)) ** 2)))
+        spreads.append(np.sqrt(np.mean((y - np.mean(y)) ** 2)))
+        levels.append(float(np.mean(pin[inside])))
+        k2.append(fitted[2])
+    if np.any(np.diff(levels) <= 0):
+        raise DrawError(f"{path}: pin levels do not rise")
+    if max(residuals) > SWING_BOUND * max(spreads):
+        raise DrawError(f"{path}: a polynomial of order 4 leaves an RMS residual of "
+                        f"{max(residuals):.3g}, over {SWING_BOUND:g} of the largest spread "
+                        f"{max(spreads):.3g}")
+    return np.asarray(levels), np.asarray(k2)
+
+
+def cycle_k2(levels, k2, wave, held, vp, slope):
+    """quad_k2 of one pair for the model: the LO-cycle mean of its measured
+    coefficient over the model's own square-law weight, so that the model,
+    which scales quad_k2 by that weight over the cycle, gives the mean."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.size == 0:
+        raise DrawError("the model LO run gave no pin waveform")
+    if np.min(wave) < levels[0] - 1e-6 or np.max(wave) > levels[-1] + 1e-6:
+        raise DrawError(f"the pin swings from {np.min(wave):.4f} to {np.max(wave):.4f} V, "
+                        f"outside the measured levels {levels[0]:.4f} to {levels[-1]:.4f} V")
+    mean = float(np.mean(np.interp(wave, levels, k2)))
+    weight = float(np.mean(fit.squaring_shape(wave, vp, slope)) / fit.squaring_shape(held, vp, slope))
+    if not weight > 0:
+        raise DrawError("the model's square-law weight has no mean over the LO cycle")
+    return mean / weight
+
+
 def buffer_k2(drive, out, buffer_if, held=None, cm_ratio=0.0):
     """Second-order coefficient referred to the buffer's differential input.
 
@@ -675,7 +766,7 @@ def measure_details(header, netlist, folder, frf, corner=None):
 
 def _clear(folder):
     for stale in ("draw.par", "pins.raw", "source.raw", "dc.raw", "dc_held.raw", "zcm.raw",
-                  "sp_p.raw", "sp_n.raw", "model_lo.raw"):
+                  "swing_p.raw", "swing_n.raw", "sp_p.raw", "sp_n.raw", "model_lo.raw"):
         path = os.path.join(folder, stale)
         if os.path.exists(path):
             os.remove(path)
@@ -706,7 +797,10 @@ def measure_all(header, netlist, folder, frf):
         lo_terms, fits = fit.lo_terms_of(sweep, pins["lo_c"], frf, vdd)
         drive = fit.lo_drive(lo_terms, folder, frf, vdd)
         levels = held_levels(drive, lo_terms)
-        session.send(second_part(frf, levels))
+        swing = {side: (float(np.min(drive[f"wave_{side}"])) - SWING_PAD,
+                        float(np.max(drive[f"wave_{side}"])) + SWING_PAD)
+                 for side in "pn"}
+        session.send(second_part(frf, levels, swing=swing))
         session.close()
     except (DrawError, fit.FitError):
         session.stop()
@@ -716,6 +810,11 @@ def measure_all(header, netlist, folder, frf):
     # ---- per-draw terms
     sweeps = read_sweeps(os.path.join(folder, "dc.raw"))
     held = read_held_sweep(os.path.join(folder, "dc_held.raw"))
+    cycle = {}
+    for side in "pn":
+        swing_levels, swing_k2 = read_swing(os.path.join(folder, f"swing_{side}.raw"))
+        cycle[side] = cycle_k2(swing_levels, swing_k2, drive[f"wave_{side}"], levels[side]["on"],
+                               lo_terms["lo_vp"], lo_terms["lo_slope"])
     cm_ratio = read_cm_ratio(os.path.join(folder, "zcm.raw"))
     phases = {}
     for phase in "pn":
@@ -734,12 +833,13 @@ def measure_all(header, netlist, folder, frf):
     cm_to_diff, diff_ohm = mean("cm_to_diff"), mean("diff_ohm")
     terms = {"s2d_imb_amp": amplitude, "s2d_imb_phase": phase,
              "quad_gm_p": phases["p"]["gm"], "quad_gm_n": phases["n"]["gm"],
-             "quad_k2_p": phases["p"]["k2"], "quad_k2_n": phases["n"]["k2"],
+             "quad_k2_p": cycle["p"], "quad_k2_n": cycle["n"],
              "quad_k2_cm": mean("k2_cm"),
              "cm_to_diff_re": cm_to_diff.real, "cm_to_diff_im": cm_to_diff.imag,
              "diff_ohm_re": diff_ohm.real, "diff_ohm_im": diff_ohm.imag,
              "buf_k2": phases["p"]["buf_k2"], "buf_k2_q": phases["p"]["buf_k2_q"]}
     details = {"buf_k2_dc": phases["p"]["buf_k2_dc"],
+               "quad_k2_held_p": phases["p"]["k2"], "quad_k2_held_n": phases["n"]["k2"],
                "cm_ratio_re": cm_ratio.real, "cm_ratio_im": cm_ratio.imag,
                "gate_gain": abs(gate_p - gate_n), "buffer_gain": phases["p"]["buffer_gain"],
                "buffer_coupling": phases["p"]["buffer_coupling"],

@@ -240,6 +240,13 @@ def switching_shape(voltage, vp, slope):
     return softplus(x) * 0.5 * (1 + np.tanh(0.5 * x))
 
 
+def squaring_shape(voltage, vp, slope):
+    """Second derivative of the EKV current over its factor 2, as docmixfe.va has it."""
+    x = (vp - voltage) / slope
+    half = 0.5 * (1 + np.tanh(0.5 * x))
+    return half * half + softplus(x) * half * (1 - half)
+
+
 def fit_source_current(voltage, current, low=-0.35, high=0.35):
     """ispec, vp and slope of the LO pin current over the LO swing."""
     voltage = np.asarray(voltage, dtype=float)

@@ -92,7 +92,8 @@ def main():
     # record fails the check has no iip2_dbm and counts as a miss.
     for name in sorted(parameters):
         show(name, parameters[name])
-    for name in ("gate_gain", "pin_p", "pin_n", "lo_peak_p", "lo_peak_n"):
+    for name in ("gate_gain", "pin_p", "pin_n", "lo_peak_p", "lo_peak_n", "quad_k2_held_p",
+                 "quad_k2_held_n", "buf_k2_dc"):
         show(name, details[name])
     for key in ("iip3_dbm", "im2_slope", "im3_slope"):
         show(key, result[key])

@@ -78,6 +78,19 @@ def test_second_part_holds_each_phase_at_its_levels():
     assert text.index("sp_p.raw") < text.index("sp_n.raw") < text.index("dc vtime")
 
 
+def test_second_part_sweeps_each_pair_over_its_swing():
+    levels = {"p": {"on": -0.2289, "idle": 0.2708}, "n": {"on": -0.2041, "idle": 0.3448}}
+    text = draw.second_part(3.7e9, levels, swing={"p": (-0.28, 0.29), "n": (-0.25, 0.33)})
+    sweeps = [line for line in text.splitlines() if line.startswith("dc voffset")]
+    assert len(sweeps) == 2
+    assert " vlop_p -0.280000 " in sweeps[0] and " vlon_n -0.250000 " in sweeps[1]
+    step = 0.57 / (draw.SWING_LEVELS - 1)
+    assert sweeps[0].endswith(f"{step:.6f}")
+    assert text.index("swing_p.raw") < text.index("swing_n.raw") < text.index("finished = 1")
+    assert "alter vlop_p dc = -0.228900" in text.split("swing_p.raw")[1]
+    assert "dc voffset" not in draw.second_part(3.7e9, levels)
+
+
 def test_deck_rests_each_phase_with_the_gates_at_vgq():
     text = draw.deck_text("header.spice", "cells.spice")
     points = {}
@@ -204,6 +217,57 @@ def test_buffer_k2_carries_the_common_mode_part_to_the_if():
     swapped = draw.buffer_k2(drive, held, -2.0, free, ratio)
     assert swapped["buf_k2"] == pytest.approx(8e-3 - 6e-3 * 0.44, rel=1e-5)
     assert swapped["buf_k2_q"] == pytest.approx(6e-3 * 0.43, rel=1e-5)
+
+
+def swing_file(path, levels, k2, offsets=None):
+    offsets = offsets or draw.SWING_OFFSETS
+    x = np.linspace(-draw.SWING_OFFSET, draw.SWING_OFFSET, offsets)
+    scale, drain_p, drain_n, pin = [], [], [], []
+    for level, coefficient in zip(levels, k2):
+        difference = 3e-3 * x + coefficient * x ** 2 - 0.2 * x ** 3
+        scale += list(x)
+        drain_p += list(5e-4 + difference / 2)
+        drain_n += list(5e-4 - difference / 2)
+        pin += [level] * len(x)
+    write_raw(path, ["v(v-sweep)", "i(drain_p)", "i(drain_n)", "v(pin)"],
+              [np.array(scale), np.array(drain_p), np.array(drain_n), np.array(pin)],
+              plotname="DC transfer characteristic")
+
+
+def test_swing_gives_the_coefficient_at_each_pin_level(tmp_path):
+    levels = np.linspace(-0.27, 0.29, draw.SWING_LEVELS)
+    k2 = 1e-5 * np.sin(7 * levels)
+    path = str(tmp_path / "swing_p.raw")
+    swing_file(path, levels, k2)
+    found_levels, found_k2 = draw.read_swing(path)
+    assert found_levels == pytest.approx(levels)
+    assert found_k2 == pytest.approx(k2, rel=1e-6, abs=1e-12)
+    short = str(tmp_path / "short.raw")
+    swing_file(short, levels[:-1], k2[:-1])
+    with pytest.raises(draw.DrawError, match="points"):
+        draw.read_swing(short)
+    falling = str(tmp_path / "falling.raw")
+    swing_file(falling, levels[::-1], k2)
+    with pytest.raises(draw.DrawError, match="do not rise"):
+        draw.read_swing(falling)
+
+
+def test_cycle_k2_keeps_a_coefficient_that_follows_the_weight():
+    vp, slope, held = -0.015, 0.07, -0.2
+    levels = np.linspace(-0.3, 0.3, 61)
+    wave = 0.28 * np.cos(np.linspace(0, 2 * np.pi, 400, endpoint=False))
+    shaped = 4e-6 * fit.squaring_shape(levels, vp, slope) / fit.squaring_shape(held, vp, slope)
+    assert draw.cycle_k2(levels, shaped, wave, held, vp, slope) == pytest.approx(4e-6, rel=2e-3)
+    # A threshold offset moves the coefficient where the pair turns on, so its
+    # held value says little of its mean: here the held value is zero.
+    shifted = np.gradient(shaped, levels)
+    shifted -= np.interp(held, levels, shifted)
+    mean = np.mean(np.interp(wave, levels, shifted))
+    weight = np.mean(fit.squaring_shape(wave, vp, slope)) / fit.squaring_shape(held, vp, slope)
+    assert draw.cycle_k2(levels, shifted, wave, held, vp, slope) == pytest.approx(mean / weight)
+    assert abs(mean) > 0
+    with pytest.raises(draw.DrawError, match="outside the measured levels"):
+        draw.cycle_k2(levels, shaped, 1.2 * wave + 0.1, held, vp, slope)
 
 
 def test_held_sweep_and_common_mode_ratio_from_raw_files(tmp_path):

@@ -153,7 +153,8 @@ def draw_run(monkeypatch, tmp_path, capsys, im2_ok):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
     monkeypatch.setenv("SIGNOFF_FRF", "2.0e9")
     monkeypatch.setattr("sys.argv", ["iip2"])
-    details = {name: 0.1 for name in ("gate_gain", "pin_p", "pin_n", "lo_peak_p", "lo_peak_n")}
+    details = {name: 0.1 for name in ("gate_gain", "pin_p", "pin_n", "lo_peak_p", "lo_peak_n",
+                                      "quad_k2_held_p", "quad_k2_held_n", "buf_k2_dc")}
     monkeypatch.setattr(draw, "measure_all", lambda *args: ({"quad_k2_p": 1e-5}, dict(TERMS), details))
     result = {"iip2_dbm": 40.0, "iip3_dbm": 5.0, "im2_slope": 2.0 if im2_ok else 1.2,
               "im3_slope": 3.0, "im2_ok": im2_ok, "slope_ok": im2_ok, "iip2_levels": [39.0, 41.0]}

@@ -145,11 +145,15 @@ a transistor two-tone point takes about 26 CPU minutes (design review DR23).
 
 **Through the model.** Each run of the iip2 bench is one mismatch draw: one kit ngspice run of the
 whole circuit of that draw (extracted core, schematic elsewhere) holds the LO in each phase and
-measures the quad's gm and second-order terms in both phases, the S2D output imbalance at frf, the
-common-mode-to-differential and differential transfers at 20 MHz at the mixer output, and the
-buffer's own second-order term. The model, with those terms and the nominal terms fitted in the
-same run, then runs a settled two-tone record at -40 and -30 dBm a tone with both slopes checked.
-A draw counts when its IIP2 is +25 dBm or better and its slopes hold.
+measures the quad's gm and common-mode square law in both phases, the S2D output imbalance at frf,
+and the common-mode-to-differential and differential transfers at 20 MHz at the mixer output. It
+sweeps each quad pair's gates at nine pin levels over the pair's own LO swing, so the quad's
+differential square law enters the model as its mean over the LO cycle (doc/failures.rst, section
+23), and it sweeps the buffer free and with its output common mode held and reads that common
+mode's impedance at 20 MHz, so the buffer's square law enters as its value at the IF, in phase and
+in quadrature (section 22). The model, with those terms and the nominal terms fitted in the same
+run, then runs a settled two-tone record at -40 and -30 dBm a tone on trapezoidal steps, with both
+slopes checked. A draw counts when its IIP2 is +25 dBm or better and its slopes hold.
 
 The table gives the model's draws of the run above (100 fixed-seed draws, seed 1, at each point).
 
