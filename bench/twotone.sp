@@ -116,7 +116,11 @@ Xload   ifp ifn 0                                   if_load
 * charged as they would be after the LO had run for a long time.
 .ic v(xdut.mixp)={ic_p} v(xdut.mixn)={ic_n}
 
-.options method=gear reltol=1e-4
+* Trapezoidal steps held at tmax. Gear with its own step control left a floor
+* that broke the IM2 slope of six of ten slow_hot draws at 3.7 GHz; draw 10006
+* read +51.0 and +43.8 dBm at the two levels there, and +42.6 and +43.0 dBm
+* on these steps, in a third of the CPU time.
+.options method=trap reltol=1e-4 trtol=1e4
 .control
 set num_threads=1
 
