@@ -54,8 +54,8 @@ The IP has the following ports.
 ## 3 Results
 
 The figures below come from one sign-off run, `make test` (`signoff run` of every configuration in
-`signoff/`) in a clean clone of commit 8c2c86c with `.ci/run` (signoff 1.6c), on an 8-core machine
-with AMD EPYC cores. The mixer core is the extracted layout (Magic, capacitance only, parallel
+`signoff/`) in a clean clone of commit 12e9861 with `.ci/run` (signoff 1.6c), on an 8-core machine
+with AMD EPYC cores. All three sign-offs ended in SIGNOFF PASS. The mixer core is the extracted layout (Magic, capacitance only, parallel
 fingers joined as in section 5) inside the whole circuit in every run; every other block is a
 schematic on transistors with estimated wire loads. The model rows come from the Verilog-A model
 (`model/docmixfe.va`), whose terms the same run fitted from block simulations of that circuit at
@@ -63,49 +63,49 @@ the same corner and band edge. The first table gives the worst case of each row.
 
 | Row            | Specification        | Worst                 | Where                              | View                    | Status          |
 |----------------|----------------------|-----------------------|------------------------------------|-------------------------|-----------------|
-| cg_hi_typ      | at least 24 dB       | 30.42 dB              | tt, 3.7 GHz (31.30 at 2.0)         | extracted core in chain | met             |
-| cg_hi          | at least 21 dB       | 23.67 dB              | slow_hot, 3.7 GHz                  | extracted core in chain | met             |
-| cg_hi_mc       | at least 21 dB       | 22.75 dB              | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
+| cg_hi_typ      | at least 24 dB       | 30.46 dB              | tt, 3.7 GHz (31.31 at 2.0)         | extracted core in chain | met             |
+| cg_hi          | at least 21 dB       | 23.69 dB              | slow_hot, 3.7 GHz                  | extracted core in chain | met             |
+| cg_hi_mc       | at least 21 dB       | 22.78 dB              | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
 | gain_step      | 10 to 14 dB          | 11.55 to 11.88 dB     | tt, 3.7 GHz (lowest)               | extracted core in chain | met             |
 | s11            | at most -9 dB        | -13.01 dB             | slow_hot                           | extracted core in chain | met             |
 | lo_rf_iso      | at least 50 dB       | 92.8 dB               | tt, 3.7 GHz                        | extracted core in chain | met             |
 | lo_rf_iso_mc   | at least 50 dB       | 92.1 dB               | slow_hot, 3.7 GHz, 20 seeds        | extracted core in chain | met             |
-| core_lo_rf_iso | at least 50 dB       | 92.6 dB               | tt, 3.7 GHz (mixer_core)           | extracted core in chain | met             |
-| power          | at most 24 mW        | 10.74 mW              | tt, 3.7 GHz                        | extracted core in chain | met             |
-| iip2_yield     | 95 % of 100 draws    | 93 %                  | slow_cold 2.0 GHz and fast_cold 3.7 GHz (94 % at slow_cold 3.7, 100 % at the other five points) | model | not met, pending |
-| model_cg_hi    | at most 1 dB         | 0.24 dB               | slow_cold, 2.0 GHz                 | model against extracted core in chain | met |
-| model_cg_lo    | at most 1 dB         | 0.23 dB               | slow_cold, 2.0 GHz                 | model against extracted core in chain | met |
+| core_lo_rf_iso | at least 50 dB       | 92.8 dB               | tt, 3.7 GHz (mixer_core)           | extracted core in chain | met             |
+| power          | at most 24 mW        | 10.75 mW              | tt, 3.7 GHz                        | extracted core in chain | met             |
+| iip2_yield     | 95 % of 100 draws    | 100 %                 | every corner and band edge; lowest draw +26.3 dBm at slow_cold, 2.0 GHz | model | met |
+| model_cg_hi    | at most 1 dB         | 0.21 dB               | slow_cold, 2.0 GHz                 | model against extracted core in chain | met |
+| model_cg_lo    | at most 1 dB         | 0.21 dB               | slow_cold, 3.7 GHz                 | model against extracted core in chain | met |
 | cmfb_pm        | at least 45 deg      | 63.2 deg              | fast_cold, LO off                  | extracted core in chain | met             |
 | startup_lna    | at most 2 us         | 0 us                  | settled by the end of the ramp     | extracted core in chain | met             |
 | startup_buffer | at most 2 us         | 0.25 us               | slow_hot                           | extracted core in chain | met             |
 | startup_cm     | at most 2 us         | 0 us                  | settled by the end of the ramp     | extracted core in chain | met             |
 | nf_dsb (stretch) | at most 5 dB       | 11.25 dB (estimate)   | tt, held-phase .noise              | extracted core in chain | missed, stretch |
-| iip3_lo (stretch) | at least -10 dBm  | -9.10 dBm             | slow_hot, 2.0 GHz                  | model                   | met, stretch    |
-| iip2_model_nominal (project row) | at least +28 dBm | +50.82 dBm | fast_cold, 2.0 GHz               | model                   | met             |
+| iip3_lo (stretch) | at least -10 dBm  | -9.12 dBm             | slow_hot, 2.0 GHz                  | model                   | met, stretch    |
+| iip2_model_nominal (project row) | at least +28 dBm | +50.56 dBm | fast_cold, 2.0 GHz               | model                   | met             |
 | startup_s2d (project row) | at most 2 us | 0.165 us            | slow_hot                           | extracted core in chain | met             |
-| cg_hi (project row, ss 1.08 V bcs, -40 and 85 C) | at least 21 dB | 22.91 dB | 85 C, 3.7 GHz        | extracted core in chain | met             |
-| cg_hi_mc (project row, ss 1.08 V 85 C bcs) | at least 21 dB | 22.35 dB | 3.7 GHz, 20 seeds           | extracted core in chain | met             |
+| cg_hi (project row, ss 1.08 V bcs, -40 and 85 C) | at least 21 dB | 22.95 dB | 85 C, 3.7 GHz        | extracted core in chain | met             |
+| cg_hi_mc (project row, ss 1.08 V 85 C bcs) | at least 21 dB | 22.40 dB | 3.7 GHz, 20 seeds           | extracted core in chain | met             |
 
 The same run gives these figures per corner (2.0 / 3.7 GHz where the row has a frequency).
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| cg_hi (dB) | 31.30 / 30.42 | 26.94 / 23.67 | 29.19 / 29.00 | 33.17 / 35.79 |
-| gain_step (dB) | 11.76 / 11.55 | 11.70 / 11.58 | 11.86 / 11.68 | 11.88 / 11.61 |
+| cg_hi (dB) | 31.31 / 30.46 | 26.93 / 23.69 | 29.21 / 29.06 | 33.22 / 35.84 |
+| gain_step (dB) | 11.76 / 11.55 | 11.70 / 11.58 | 11.86 / 11.68 | 11.88 / 11.62 |
 | s11, worst (dB) | -20.25 | -13.01 | -24.30 | -17.32 |
-| lo_rf_iso (dB) | 101.0 / 92.8 | 99.8 / 93.0 | 103.1 / 94.7 | 103.7 / 93.4 |
+| lo_rf_iso (dB) | 101.1 / 92.8 | 99.8 / 93.0 | 103.2 / 94.7 | 104.1 / 93.4 |
 | cmfb_pm (deg) | 71.9 | 79.3 | 72.6 | 63.2 |
 | startup_buffer (us) | 0.157 | 0.254 | 0.128 | 0.080 |
 | startup_s2d (us) | 0.104 | 0.165 | 0.135 | 0.061 |
-| power at 3.7 GHz (mW) | 10.74 | | | |
-| model IIP2 yield (share of 100 draws) | 1.00 / 1.00 | 1.00 / 1.00 | 0.93 / 0.94 | 1.00 / 0.93 |
-| model nominal IIP2 (dBm) | +52.56 / +63.00 | +66.99 / +51.65 | +66.66 / +53.78 | +50.82 / +56.23 |
-| model minus transistor gain, high / low (dB) | 0.14, 0.13 / 0.11, 0.12 | 0.23, 0.22 / 0.13, 0.14 | 0.24, 0.23 / 0.21, 0.22 | 0.08, 0.07 / 0.11, 0.11 |
-| model iip3_lo (dBm) | -7.41 / -7.31 | -9.10 / -7.68 | -7.70 / -7.86 | -5.80 / -7.58 |
+| power at 3.7 GHz (mW) | 10.75 | | | |
+| model IIP2 yield (share of 100 draws) | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
+| model nominal IIP2 (dBm) | +52.24 / +63.07 | +68.08 / +51.37 | +65.69 / +53.47 | +50.56 / +59.93 |
+| model minus transistor gain, high / low (dB) | 0.11, 0.10 / 0.10, 0.12 | 0.19, 0.18 / 0.12, 0.13 | 0.21, 0.21 / 0.20, 0.21 | 0.08, 0.07 / 0.11, 0.11 |
+| model iip3_lo (dBm) | -7.41 / -7.31 | -9.12 / -7.70 | -7.71 / -7.86 | -5.79 / -7.55 |
 
 The planted faults are caught: the swapped error-amplifier inputs read the whole run on startup_cm,
 one quad device at half width (drawn and entered alike, so LVS still matches) takes the model's
-nominal IIP2 to +6 to +12 dBm at every corner and band edge, and the quad drain moved to the wrong
+nominal IIP2 to +6.8 to +13.7 dBm at every corner and band edge, and the quad drain moved to the wrong
 IF rail fails lvs of the drawn core. The noise figure is an estimate from .noise with the LO held in
 each phase, because ngspice has no periodic noise analysis. The datasheet, `doc/datasheet.rst`,
 gives both ranges at every corner with the plots, from this run and the records below.
@@ -120,20 +120,20 @@ terms, the mixer output admittance, the common-mode path through a fitted 20 MHz
 buffer with its own second- and third-order terms, the output stage, and white-noise sources from
 the held-phase noise split of section 3.3 (an estimate). The `model` bench (`model/bench.py`, one
 run a corner and band edge) fits every term from block simulations of the whole circuit in place,
-then runs the transistor circuit and the model in the conversion testbench (200 ns records, two
-50 ns windows within 0.05 dB) and prints both. The table gives model / transistor figures of the
+then runs the transistor circuit and the model in the conversion testbench (200 ns records on
+trapezoidal steps, two 50 ns windows within 0.05 dB) and prints both. The table gives model / transistor figures of the
 run above.
 
 | Corner | frf | cg_hi (dB) | cg_lo (dB) | LO peak LOP (V) | LO peak LON (V) | LOP-LON phase (deg) | Quad current (mA) | iip3_lo (dBm) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.0 GHz | 31.17 / 31.30 | 19.42 / 19.54 | 0.276 / 0.278 | 0.232 / 0.234 | 178.3 / 178.3 | 0.898 / 0.885 | -7.41 | 170 |
-| tt | 3.7 GHz | 30.31 / 30.42 | 18.74 / 18.87 | 0.315 / 0.318 | 0.266 / 0.269 | 177.8 / 177.9 | 1.132 / 1.121 | -7.31 | 287 |
-| slow_hot | 2.0 GHz | 26.71 / 26.94 | 15.02 / 15.24 | 0.287 / 0.289 | 0.242 / 0.243 | 178.3 / 178.4 | 0.719 / 0.706 | -9.10 | 161 |
-| slow_hot | 3.7 GHz | 23.54 / 23.67 | 11.94 / 12.09 | 0.335 / 0.338 | 0.283 / 0.285 | 177.8 / 177.9 | 0.951 / 0.938 | -7.68 | 273 |
-| slow_cold | 2.0 GHz | 28.95 / 29.19 | 17.10 / 17.33 | 0.267 / 0.270 | 0.226 / 0.227 | 178.3 / 178.3 | 1.026 / 1.014 | -7.70 | 168 |
-| slow_cold | 3.7 GHz | 28.79 / 29.00 | 17.10 / 17.32 | 0.300 / 0.305 | 0.254 / 0.258 | 177.8 / 177.9 | 1.254 / 1.247 | -7.86 | 294 |
-| fast_cold | 2.0 GHz | 33.10 / 33.17 | 21.23 / 21.30 | 0.261 / 0.263 | 0.220 / 0.222 | 178.3 / 178.3 | 1.134 / 1.122 | -5.80 | 160 |
-| fast_cold | 3.7 GHz | 35.68 / 35.78 | 24.06 / 24.17 | 0.290 / 0.295 | 0.246 / 0.249 | 177.8 / 177.9 | 1.349 / 1.345 | -7.58 | 308 |
+| tt | 2.0 GHz | 31.21 / 31.31 | 19.45 / 19.55 | 0.275 / 0.277 | 0.231 / 0.233 | 178.3 / 178.3 | 0.897 / 0.884 | -7.41 | 75 |
+| tt | 3.7 GHz | 30.36 / 30.46 | 18.80 / 18.91 | 0.313 / 0.317 | 0.265 / 0.267 | 177.8 / 177.9 | 1.132 / 1.121 | -7.31 | 119 |
+| slow_hot | 2.0 GHz | 26.74 / 26.93 | 15.05 / 15.23 | 0.286 / 0.287 | 0.240 / 0.242 | 178.3 / 178.4 | 0.717 / 0.706 | -9.12 | 82 |
+| slow_hot | 3.7 GHz | 23.58 / 23.69 | 11.98 / 12.12 | 0.334 / 0.337 | 0.281 / 0.284 | 177.8 / 177.9 | 0.951 / 0.938 | -7.70 | 118 |
+| slow_cold | 2.0 GHz | 29.00 / 29.21 | 17.14 / 17.35 | 0.266 / 0.269 | 0.225 / 0.226 | 178.3 / 178.3 | 1.026 / 1.014 | -7.71 | 76 |
+| slow_cold | 3.7 GHz | 28.86 / 29.06 | 17.16 / 17.38 | 0.299 / 0.303 | 0.253 / 0.256 | 177.8 / 177.9 | 1.256 / 1.249 | -7.86 | 121 |
+| fast_cold | 2.0 GHz | 33.14 / 33.22 | 21.28 / 21.35 | 0.260 / 0.262 | 0.219 / 0.221 | 178.3 / 178.3 | 1.134 / 1.121 | -5.79 | 82 |
+| fast_cold | 3.7 GHz | 35.73 / 35.84 | 24.11 / 24.22 | 0.288 / 0.293 | 0.244 / 0.248 | 177.8 / 177.9 | 1.350 / 1.346 | -7.55 | 128 |
 
 The CPU column is the bench's own count of its fits, model records and transistor records on the
 loaded machine of the CI run.
@@ -159,100 +159,112 @@ The table gives the model's draws of the run above (100 fixed-seed draws, seed 1
 
 | Corner | frf | Yield | Draws under +25 dBm | Slope-check misses | Lowest (dBm) | 5th of 100 (dBm) | Median (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.0 GHz | 1.00 | 0 | 0 | +26.2 | +29.3 | +38.2 |
-| tt | 3.7 GHz | 1.00 | 0 | 0 | +27.7 | +31.6 | +40.8 |
-| slow_hot | 2.0 GHz | 1.00 | 0 | 0 | +25.3 | +28.9 | +37.4 |
-| slow_hot | 3.7 GHz | 1.00 | 0 | 0 | +29.4 | +33.0 | +41.9 |
-| slow_cold | 2.0 GHz | 0.93 | 7 | 0 | +23.2 | +24.3 | +34.2 |
-| slow_cold | 3.7 GHz | 0.94 | 6 | 0 | +23.4 | +24.7 | +35.3 |
-| fast_cold | 2.0 GHz | 1.00 | 0 | 0 | +28.8 | +31.3 | +40.7 |
-| fast_cold | 3.7 GHz | 0.93 | 0 | 7 | +26.6 | +30.1 | +38.6 |
+| tt | 2.0 GHz | 1.00 | 0 | 0 | +27.7 | +30.0 | +37.8 |
+| tt | 3.7 GHz | 1.00 | 0 | 0 | +29.1 | +32.7 | +40.3 |
+| slow_hot | 2.0 GHz | 1.00 | 0 | 0 | +27.1 | +30.2 | +37.9 |
+| slow_hot | 3.7 GHz | 1.00 | 0 | 0 | +31.1 | +34.5 | +43.3 |
+| slow_cold | 2.0 GHz | 1.00 | 0 | 0 | +26.3 | +28.5 | +35.4 |
+| slow_cold | 3.7 GHz | 1.00 | 0 | 0 | +27.2 | +29.0 | +36.1 |
+| fast_cold | 2.0 GHz | 1.00 | 0 | 0 | +30.2 | +31.8 | +40.0 |
+| fast_cold | 3.7 GHz | 1.00 | 0 | 0 | +27.8 | +30.6 | +39.3 |
 
-The yield misses 95 % at slow_cold at both band edges, where 7 and 6 draws read under +25 dBm,
-and at fast_cold and 3.7 GHz, where 7 draws fail the record's slope check (none of the draws with a
-figure is under +25 dBm there). The row stays on the pending list. Beside the transistors at
-slow_hot (below) the model reads the quad-led draws at 2.0 GHz 6 to 10 dB low and three draws at
-3.7 GHz 15 to 18 dB high, so its error has no single sign, and no transistor draws at slow_cold
-were run on this circuit.
+Every draw at every point reads +25 dBm or better with its slopes in range. The lowest point is
+slow_cold at 2.0 GHz, with 1.3 dB over the limit in its lowest draw and 3.5 dB in its fifth. The
+earlier model of commit 2a81d92 read 0.93 to 0.94 at three points: its buffer term came from a DC
+sweep and read the buffer's square law 0.4 to 6.4 dB over its value at 20 MHz, and its record's
+gear steps left a floor that broke the slope of seven fast_cold draws at 3.7 GHz (doc/failures.rst,
+sections 21 and 22). A draw took 3.9 CPU s as a mean in this run (2.6 to 6.2 s), with six draws at
+a time on the 8 cores beside the other sign-offs.
 
 ![Model IIP2 draws at the lowest-yield point](doc/plots/iip2_histogram.png)
 
 **On transistors, nominal.** `make iip2` ran the twotone bench (tones at -45 and -35 dBm, level a at
-a reltol of 3e-6, level b at 1e-5) at the eight nominal points on the circuit of commit 43df9fe,
-which is unchanged since (extracted core, schematic elsewhere).
+a reltol of 3e-6, level b at 1e-5, trapezoidal steps held at 20 an RF period) at the eight nominal
+points on the circuit of commit 43df9fe, which is unchanged since (extracted core, schematic
+elsewhere), with the bench of commit b388c10.
 
 | Corner | frf | IIP2 (dBm) | IM2 / IM3 slope | IIP3 (dBm) | Mixer-output IIP2 (dBm) | IF common mode at -45 / -35 dBm (mV) |
 |---|---|---|---|---|---|---|
-| tt | 2.0 GHz | +43.71 | 2.03 / 3.07 | -12.13 | +43.66 | 0.44 / 4.75 |
-| tt | 3.7 GHz | +63.98 | 1.95 / 3.07 | -11.32 | +57.09 | 0.29 / 2.79 |
-| slow_hot | 2.0 GHz | +44.37 | 1.93 / 3.05 | -10.97 | +44.91 | 0.41 / 4.77 |
-| slow_hot | 3.7 GHz | +45.72 | 2.24 / 3.05 | -9.07 | +45.37 | 0.15 / 1.54 |
-| slow_cold | 2.0 GHz | +46.28 | 1.89 / 2.99 | -10.74 | +45.94 | 0.33 / 3.24 |
-| slow_cold | 3.7 GHz | +47.64 | 1.90 / 3.03 | -10.50 | +48.40 | 0.26 / 2.31 |
-| fast_cold | 2.0 GHz | +45.22 | 1.88 / 3.11 | -13.24 | +44.08 | 0.37 / 3.69 |
-| fast_cold | 3.7 GHz | fails, IM2 2.55 dB/dB (levels +51.60 / +45.81) | | | +51.22 | 0.59 / 6.10 |
+| tt | 2.0 GHz | +43.25 | 2.02 / 3.07 | -12.12 | +43.24 | 0.49 / 4.82 |
+| tt | 3.7 GHz | +64.72 | 1.86 / 3.07 | -11.27 | +56.77 | 0.28 / 2.81 |
+| slow_hot | 2.0 GHz | +44.19 | 1.97 / 3.01 | -11.08 | +44.68 | 0.50 / 4.84 |
+| slow_hot | 3.7 GHz | +44.94 | 2.03 / 3.01 | -9.10 | +44.66 | 0.16 / 1.58 |
+| slow_cold | 2.0 GHz | +46.09 | 1.89 / 3.00 | -10.69 | +45.75 | 0.34 / 3.26 |
+| slow_cold | 3.7 GHz | +46.47 | 2.11 / 3.01 | -10.56 | +47.09 | 0.25 / 2.32 |
+| fast_cold | 2.0 GHz | +45.01 | 2.01 / 3.16 | -13.15 | +43.87 | 0.38 / 3.75 |
+| fast_cold | 3.7 GHz | fails, IM2 2.40 dB/dB (levels +49.76 / +45.41) | | | +49.81 | 0.57 / 6.17 |
 
-Seven points meet +28 dBm with 15.7 dB or more to spare. At fast_cold and 3.7 GHz the IF product
-grows faster than square law between the two levels while the mixer output's holds its slope
-(2.08), as at tt and fast_cold on the earlier circuit (doc/failures.rst, section 15), so that point
-has no figure and stays listed. tt at 3.7 GHz now passes its check.
+Seven points meet +28 dBm with 15.2 dB or more to spare. The earlier records of the same points on
+gear steps with their own step control read within 1.2 dB of these. At fast_cold and
+3.7 GHz the IF product still grows faster than square law between the two levels while the mixer
+output's holds its slope (1.91), as at tt and fast_cold on the earlier circuit (doc/failures.rst,
+section 15), so that point has no figure and stays listed.
 
 **Model against transistors.** `make iip2-compare` ran ten fixed-seed draws (seed 1, samples 10001
 to 10010) at slow_hot through the transistor twotone and the model. The tables below come from
 `python3 scripts/iip2_compare.py build/iip2/compare`. The transistor draws ran on the circuit of
-commit 43df9fe (unchanged since), the model with the code of commit 2a81d92 (the target's `signoff
-sim ... iip2` command). Six 3.7 GHz transistor draws (10005 to 10010) were run from the deck that
-signoff wrote for draw 10004, with only the seed changed, by ngspice and meas/twotone_post.py
-directly, so that they could run side by side; the `signoff sim` that ran the other fourteen was
-stopped once its last four draws had started, and their post script was run the same way.
+commit 43df9fe (unchanged since) with the twotone bench of commit b388c10, the model with the code
+of commit 12e9861 (the target's two `signoff sim` commands).
 
 Slow_hot, 2.0 GHz:
 
 | Draw | Transistor IIP2 (dBm) | Model IIP2 (dBm) | Model minus transistor (dB) | Within 3 dB |
 |---|---|---|---|---|
-| 10001 | fails, IM2 slope 0.60 (levels +58.0 / +72.0) | +56.7 |  | no pair |
-| 10002 | +49.4 | +46.1 | -3.3 | miss |
-| 10003 | +42.9 | +57.9 | +15.0 | miss |
-| 10004 | +57.2 | +46.9 | -10.3 | miss |
-| 10005 | +32.1 | +31.3 | -0.8 | pass |
-| 10006 | +30.4 | +29.5 | -0.9 | pass |
-| 10007 | +39.3 | +34.5 | -4.8 | miss |
-| 10008 | +35.6 | +29.0 | -6.6 | miss |
-| 10009 | +30.0 | +27.5 | -2.5 | pass |
-| 10010 | +35.3 | +32.9 | -2.4 | pass |
+| 10001 | +65.2 | +46.3 | -18.9 | miss |
+| 10002 | +50.4 | +56.5 | +6.1 | miss |
+| 10003 | +42.9 | +43.1 | +0.2 | pass |
+| 10004 | +55.8 | +60.8 | +5.0 | miss |
+| 10005 | +31.6 | +33.5 | +1.9 | pass |
+| 10006 | +29.5 | +31.5 | +2.0 | pass |
+| 10007 | +37.9 | +33.8 | -4.1 | miss |
+| 10008 | +33.7 | +30.6 | -3.2 | miss |
+| 10009 | +29.0 | +28.9 | -0.1 | pass |
+| 10010 | +34.6 | +31.9 | -2.7 | pass |
 
-9 pairs with a figure on both sides, 5 outside 3 dB (10002, 10003, 10004, 10007, 10008)
+10 pairs with a figure on both sides, 5 outside 3 dB (10001, 10002, 10004, 10007, 10008)
 
 Slow_hot, 3.7 GHz:
 
 | Draw | Transistor IIP2 (dBm) | Model IIP2 (dBm) | Model minus transistor (dB) | Within 3 dB |
 |---|---|---|---|---|
-| 10001 | +38.6 | +56.2 | +17.6 | miss |
-| 10002 | +37.7 | +52.6 | +15.0 | miss |
-| 10003 | fails, IM2 slope 2.52 (levels +47.9 / +42.6) | +57.1 |  | no pair |
-| 10004 | +38.3 | +55.0 | +16.6 | miss |
-| 10005 | +47.7 | +34.4 | -13.3 | miss |
-| 10006 | fails, IM2 slope 2.71 (levels +51.0 / +43.8) | +33.8 |  | no pair |
-| 10007 | +36.6 | +42.4 | +5.8 | miss |
-| 10008 | fails, IM2 slope 1.63 (levels +43.2 / +46.9) | +33.1 |  | no pair |
-| 10009 | fails, IM2 slope 2.39 (levels +47.6 / +43.6) | +31.5 |  | no pair |
-| 10010 | fails, IM2 slope 2.37 (levels +48.1 / +44.4) | +37.0 |  | no pair |
+| 10001 | +37.6 | +48.1 | +10.5 | miss |
+| 10002 | +36.9 | +69.1 | +32.2 | miss |
+| 10003 | +42.4 | +45.7 | +3.3 | miss |
+| 10004 | +38.2 | +56.8 | +18.6 | miss |
+| 10005 | +45.6 | +36.3 | -9.3 | miss |
+| 10006 | +42.8 | +35.4 | -7.4 | miss |
+| 10007 | +36.3 | +41.1 | +4.9 | miss |
+| 10008 | +48.3 | +34.6 | -13.7 | miss |
+| 10009 | +43.1 | +33.0 | -10.0 | miss |
+| 10010 | +45.3 | +36.5 | -8.8 | miss |
 
-5 pairs with a figure on both sides, 5 outside 3 dB (10001, 10002, 10004, 10005, 10007)
+10 pairs with a figure on both sides, 10 outside 3 dB (10001, 10002, 10003, 10004, 10005, 10006, 10007, 10008, 10009, 10010)
 
-The pass limit is 3 dB on every pair with a figure, and it is met on 4 of 9 pairs at 2.0 GHz and on
-none of 5 at 3.7 GHz. The misses stay listed (signoff/pending). At 2.0 GHz the draws whose product
-is led by the common-mode path (the model's contributors, printed by
-`python3 -m model.iip2 --contributors`) track within 3.3 dB, and those led by the quad read low in
-the model (10004 by 10.3 dB, 10008 by 6.6 dB), while 10003 reads 15.0 dB high. At 3.7 GHz the model
-reads 15 to 18 dB high on three draws and 13.3 dB low on 10005. The quad term is measured with the
-LO held at one level in each phase and spread over the LO cycle by the model's second-derivative
-weight, while a threshold mismatch follows the third derivative of the channel current; that is the
-suspected cause and was not run apart. Six transistor draws at 3.7 GHz fail their own slope check,
-so they have no pair. The model's nominal points read 6 to 23 dB above the transistors', since the
-S2D's own 20 MHz product through the LO imbalance is not in the model (its GHz-transient fit was not
-stable and was left out). The model's yield row therefore rests on a model that is not yet shown to
-agree with the transistors on IIP2.
+The pass limit is 3 dB on every pair with a figure, and it is met on 5 of 10 pairs at 2.0 GHz and on
+none of 10 at 3.7 GHz. The misses stay listed (signoff/pending). Every transistor draw now has a
+figure: on gear steps six draws at 3.7 GHz and one at 2.0 GHz had failed their slope check.
+
+At 2.0 GHz the five draws that read +34.6 dBm or lower on transistors, the ones nearest the limit,
+read within 3.2 dB in the model, three of them within 2.0 dB; the model reads two of those high
+(10005 by 1.9 and 10006 by 2.0 dB), so its lowest draws could sit up to 2 dB high, and the fifth of
+100 at the lowest-yield point (+28.5 dBm) still clears +25 dBm by more than that. The model reads 10007 and 10008 3.2 to
+4.1 dB low, where its common-mode path leads (the model's contributors, printed by
+`python3 -m model.iip2 --contributors`), and 10001 18.9 dB low. 10002 and 10004 read 5.0 and 6.1 dB
+high; in 10002 the model's quad, common-mode and buffer products each read +40.7 to +45.4 dBm alone
+and cancel to +56.5 dBm together, so that pair turns on the phase of three terms.
+
+At 3.7 GHz the transistors read every draw between +36.3 and +48.3 dBm, around their nominal
++44.94 dBm, while the model spreads from +33.0 to +69.1 dBm, so the two do not track. In the draws
+that the model's common-mode path leads (10005, 10006, 10008 to 10010) the model reads 7.4 to
+13.7 dB low. On transistors the 20 MHz common mode at the mixer output of draws 10008 and 10009
+falls 11.3 dB from 2.0 to 3.7 GHz while the gain falls 3.3 dB, and the model's common-mode current,
+a square law of the gate voltage, has no such fall; its cause was not run apart. Where the model
+reads high (10001, 10002, 10004 by 10.5 to 32.2 dB) the transistors lie 7 dB under their nominal
+point, which no model term reaches; the S2D's own 20 MHz product through the LO imbalance is not in
+the model (its GHz-transient fit was not stable and was left out). The model is therefore shown to
+track the transistors near the limit at 2.0 GHz, and at 3.7 GHz to read low where the common-mode
+path leads, which keeps the yield figure on the safe side there; it is not shown to track at
+3.7 GHz.
 
 ### 3.3 Noise by block
 
@@ -417,34 +429,41 @@ Every bench is a plain ngspice deck in `bench/`, fed through a real source imped
 next stage, or a command bench in `model/` (model, iip2) that writes its own decks around the
 sign-off's netlists. Transient figures come from coherent FFTs and least-squares tone fits in
 `meas/` (Python). conv records 200 ns and reads its gain from 100 ns on, after two 50 ns windows
-agree within 0.05 dB (they agree within 0.01 dB there; 0.001 dB from 150 ns), and lo_leak records
-100 ns, where its last two windows agree within 0.02 dB. Mismatch runs of conv skip the low range,
-because the gain step is not a mismatch row. The table gives the time of each bench run of the
-docmixfe sign-off of the second clean-clone CI run, of commit 2a81d92 (section 3 gives its figures, equal to those of 8c2c86c) (`make times`, which is `scripts/bench_times.py`).
+agree within 0.05 dB (they agree within 0.02 dB there), and lo_leak records 100 ns, where its last
+two windows agree within 0.09 dB. Both, the model bench's conversion runs and the transistor
+twotone take trapezoidal steps held at 20 an RF period, which read the gain 0.06 dB under a run at
+half the step, where gear with its own step control read 0.09 dB under it at 2.4 times the CPU time
+(doc/failures.rst, section 24). Mismatch runs of conv skip the low range, because the gain step is
+not a mismatch row. The table gives the time of each bench run of the docmixfe sign-off of the
+clean-clone CI run of commit 12e9861 (section 3 gives its figures), and the CPU time of each
+sign-off run, with every simulator it started, from `/usr/bin/time` (`make times`, which is
+`scripts/bench_times.py`).
 
-| Bench | Runs | Median (s) | Longest (s) | Total (CPU min) |
-|-------|------|------------|-------------|-----------------|
-| cmfb_loop | 4 | 83 | 89 | 5.6 |
-| conv | 48 | 192 | 799 | 205.8 |
-| iip2 | 808 | 3 | 6 | 46.0 |
-| lo_leak | 48 | 48 | 61 | 31.8 |
-| model | 8 | 331 | 352 | 35.4 |
-| noise | 1 | 69 | 69 | 1.1 |
-| s11 | 4 | 1 | 2 | 0.1 |
-| startup | 4 | 10 | 10 | 0.7 |
+| Bench | Runs | Median (s) | Longest (s) | Total (min) |
+|-------|------|------------|-------------|-------------|
+| cmfb_loop | 4 | 72 | 76 | 4.7 |
+| conv | 48 | 73 | 285 | 77.4 |
+| iip2 | 808 | 4 | 7 | 59.5 |
+| lo_leak | 48 | 22 | 31 | 16.1 |
+| model | 8 | 131 | 140 | 14.9 |
+| noise | 1 | 56 | 56 | 0.9 |
+| s11 | 4 | 2 | 2 | 0.1 |
+| startup | 4 | 9 | 9 | 0.6 |
 
-Each time is the wall time of one run with its post script, with the other sign-offs running beside
-it (crossing_ss_bcs ran its 24 conv runs at the same time) and two twotone records of
-`make iip2-compare` at nice 19 on the same cores; a command bench's time is that of its whole
-command. The docmixfe bench runs total 326.5 minutes so counted, against the 200 CPU-min aim
-(design review DR23), so the aim is not shown met and stays on the pending list. Because every
-figure is a wall time taken with about 20 processes on 8 cores, it overstates the CPU time: conv
-took a median of 192 s here against 76 s for a 300 ns record in the CI run of commit 3c3af05. The
-spec check of docmixfe took 2496 s and the whole .ci/run 42.2 minutes (2531 s, exit 0). The first
-clean-clone run, of commit 8c2c86c, took 39.1 minutes and counted 299 CPU-min; it gave every row
-the same figure to the last digit (values.csv compared), and its verdict was FAIL only because the
-pending list still held three rows under which nothing failed and lacked iip2_yield. Between the two
-runs only documents, the pending list and the datasheet generator changed.
+| Sign-off run | CPU (min) | Wall (min) |
+|--------------|-----------|------------|
+| crossing_ss_bcs | 27.2 | 8.4 |
+| docmixfe | 133.9 | 22.9 |
+| mixer_core | 4.8 | 2.6 |
+| all | 165.9 | |
+
+The bench times are wall times of one run with its post script, with the three sign-offs running
+side by side on the 8 cores. The CPU column counts every process of each sign-off run, its lock,
+layout and fault checks included. The three sign-offs took 165.9 CPU minutes, within the 200 CPU-min
+of design review DR23, so on a 2-core machine their CPU time alone comes to about 83 minutes of
+CI's 120. The whole .ci/run took 23.4 minutes (1402 s, exit 0) and 167.8 CPU minutes with its
+pytest cases, layout and model build. Earlier runs counted only wall times: 326.5 minutes for the
+docmixfe bench runs of commit 2a81d92, which took 42.2 minutes in all.
 
 ## 8 Open items
 
