@@ -58,7 +58,7 @@ def main():
     if not times:
         raise SystemExit(f"no runs under {root}")
     print("| Bench | Runs | Median (s) | Longest (s) | Total (min) |")
-    print("|-------|------|------------|-------------|-----------------|")
+    print("|-------|------|------------|-------------|-------------|")
     for bench, values in times.items():
         values.sort()
         median = values[len(values) // 2]

@@ -141,7 +141,8 @@ loaded machine of the CI run.
 ### 3.2 IIP2
 
 IIP2 is judged through the Verilog-A model in CI and recorded on transistors outside it, because
-a transistor two-tone point takes about 26 CPU minutes (design review DR23).
+a transistor two-tone point takes about 3.5 CPU minutes on trapezoidal steps (26 on gear steps),
+so 800 draws would take about 47 CPU hours (design review DR23).
 
 **Through the model.** Each run of the iip2 bench is one mismatch draw: one kit ngspice run of the
 whole circuit of that draw (extracted core, schematic elsewhere) holds the LO in each phase and
@@ -257,8 +258,11 @@ At 3.7 GHz the transistors read every draw between +36.3 and +48.3 dBm, around t
 +44.94 dBm, while the model spreads from +33.0 to +69.1 dBm, so the two do not track. In the draws
 that the model's common-mode path leads (10005, 10006, 10008 to 10010) the model reads 7.4 to
 13.7 dB low. On transistors the 20 MHz common mode at the mixer output of draws 10008 and 10009
-falls 11.3 dB from 2.0 to 3.7 GHz while the gain falls 3.3 dB, and the model's common-mode current,
-a square law of the gate voltage, has no such fall; its cause was not run apart. Where the model
+falls 11.3 dB from 2.0 to 3.7 GHz while the gain falls 3.3 dB. A record of draw 10008 with the
+quad's centre-tap current saved shows its 20 MHz part falling 10.3 dB, where the differential gate
+amplitude falls 4.4 dB, so the quad's common-mode product follows the square of the gate voltage, as
+the model's does, and the model's gate gain falls by the same 4.4 dB. Why the model then reads
+these draws low at 3.7 GHz was not run apart. Where the model
 reads high (10001, 10002, 10004 by 10.5 to 32.2 dB) the transistors lie 7 dB under their nominal
 point, which no model term reaches; the S2D's own 20 MHz product through the LO imbalance is not in
 the model (its GHz-transient fit was not stable and was left out). The model is therefore shown to
@@ -319,9 +323,11 @@ elsewhere). The table gives its figures (2.0 / 3.7 GHz where the bench has a fre
 | power at 3.7 GHz (mW)       | 10.16              | 10.75               | 13.15               | 9.98               |
 
 Every row holds at the crossings. The buffer's 10 kohm output shunt (doc/failures.rst, section 16)
-raised the high-range gain there by 1.6 to 2.4 dB. Over the four corners and the four crossings the
-high-range gain spans 24.49 to 34.18 dB at 2.0 GHz (9.7 dB) and 23.67 to 35.79 dB at 3.7 GHz
-(12.1 dB), above the 8 dB aim, and ss, 1.08 V, 85 C with bcs passives reads 22.91 dB at 3.7 GHz.
+raised the high-range gain there by 1.6 to 2.4 dB. With the corners of the sign-off run above, the
+high-range gain spans 24.49 to 34.18 dB at 2.0 GHz (9.7 dB) and 23.69 to 35.84 dB at 3.7 GHz
+(12.2 dB), above the 8 dB aim, and ss, 1.08 V, 85 C with bcs passives reads 22.95 dB at 3.7 GHz
+there. These crossing runs took gear steps with their own step control, which read the gain about
+0.03 dB under the trapezoidal steps of the sign-off (doc/failures.rst, section 24).
 
 ### 3.6 Common-mode loop
 
