@@ -368,6 +368,8 @@ derivative. Not yet run apart. The model's nominal IIP2 at fast_cold and
 3.7 GHz also failed its slope check with -45 and -35 dBm tones, where the
 product sat at the record's floor at -45 dBm; the model's records now use
 -40 and -30 dBm, which read every other point within 0.1 dB of before.
+The causes were the model's buffer and quad terms and its record's floor
+(sections 21 to 23); with those fixed the yield reads 1.00 at every point.
 
 20 CI bench time over its budget
 ================================
@@ -378,7 +380,8 @@ conv and lo_leak records were cut to 200 and 100 ns (their windows agree
 within 0.01 and 0.02 dB), the transistor twotone left CI and each IIP2 draw
 takes one kit ngspice run. The count is a sum of wall times taken with
 about 20 processes on the 8 cores, so it overstates the CPU time, and a
-count on a quiet machine was not made.
+count on a quiet machine was not made. The sign-off runs now record their
+CPU time, and with the steps of section 24 they took 165.9 CPU minutes.
 
 21 Model record floor broke the IM2 slope above +50 dBm
 ========================================================

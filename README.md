@@ -468,8 +468,12 @@ side by side on the 8 cores. The CPU column counts every process of each sign-of
 layout and fault checks included. The three sign-offs took 165.9 CPU minutes, within the 200 CPU-min
 of design review DR23, so on a 2-core machine their CPU time alone comes to about 83 minutes of
 CI's 120. The whole .ci/run took 23.4 minutes (1402 s, exit 0) and 167.8 CPU minutes with its
-pytest cases, layout and model build. Earlier runs counted only wall times: 326.5 minutes for the
-docmixfe bench runs of commit 2a81d92, which took 42.2 minutes in all.
+pytest cases, layout and model build. A second clean-clone run, of commit cdfa386 (since 12e9861
+only documents, the pending list, the transistor twotone bench, which no CI row runs, and a report
+script changed), gave the same values.csv in all three sign-offs to the last digit, SIGNOFF PASS in
+each, and took 21.9 minutes (1314 s, exit 0) and 161.7 CPU minutes for its sign-offs (23.0, 133.9
+and 4.8). Earlier runs counted only wall times: 326.5 minutes for the docmixfe bench runs of commit
+2a81d92, which took 42.2 minutes in all.
 
 ## 8 Open items
 
