@@ -397,7 +397,7 @@ def first_part(frf, values="draw.par"):
                              minus=-GATE_STEP, plus=GATE_STEP, pair=2 * GATE_STEP)
 
 
-def second_part(frf, levels, values="draw.par", swing=None):
+def second_part(frf, levels, swing, values="draw.par"):
     lines = [HOLD.format(lop_p=levels["p"]["on"], lon_p=levels["p"]["idle"],
                          lop_n=levels["n"]["idle"], lon_n=levels["n"]["on"])]
     for index, phase in enumerate("pn", start=2):
@@ -407,15 +407,14 @@ def second_part(frf, levels, values="draw.par", swing=None):
     lines.append(GATE_SWEEP.format(values=values, end=SWEEP_END, step=SWEEP_STEP,
                                    start_p=PHASE_SPAN["p"][0], end_p=PHASE_SPAN["p"][1],
                                    rest_p=REST["p"], low_freq=CM_LOW_FREQ, fif=F_IF))
-    if swing is not None:
-        for phase, source, pin in (("p", "vlop_p", "lop"), ("n", "vlon_n", "lon")):
-            low, high = swing[phase]
-            step = (high - low) / (SWING_LEVELS - 1)
-            lines.append(SWING.format(phase=phase, rest=REST[phase], source=source, pin=pin,
-                                      low_offset=-SWING_OFFSET, high_offset=SWING_OFFSET,
-                                      offset_step=SWING_OFFSET / 3, low=low,
-                                      high=high + SWING_MARGIN * step, step=step,
-                                      held=levels[phase]["on"]))
+    for phase, source, pin in (("p", "vlop_p", "lop"), ("n", "vlon_n", "lon")):
+        low, high = swing[phase]
+        step = (high - low) / (SWING_LEVELS - 1)
+        lines.append(SWING.format(phase=phase, rest=REST[phase], source=source, pin=pin,
+                                  low_offset=-SWING_OFFSET, high_offset=SWING_OFFSET,
+                                  offset_step=SWING_OFFSET / 3, low=low,
+                                  high=high + SWING_MARGIN * step, step=step,
+                                  held=levels[phase]["on"]))
     lines.append(LAST.format(values=values))
     return "".join(lines)
 
@@ -800,7 +799,7 @@ def measure_all(header, netlist, folder, frf):
         swing = {side: (float(np.min(drive[f"wave_{side}"])) - SWING_PAD,
                         float(np.max(drive[f"wave_{side}"])) + SWING_PAD)
                  for side in "pn"}
-        session.send(second_part(frf, levels, swing=swing))
+        session.send(second_part(frf, levels, swing))
         session.close()
     except (DrawError, fit.FitError):
         session.stop()

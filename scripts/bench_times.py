@@ -17,15 +17,24 @@ import collections
 import os
 import sys
 
+# /usr/bin/time writes this line ahead of its figures when the command fails.
+STATUS = "Command exited with non-zero status"
+
 
 def cpu_record(path):
-    """User and system seconds of one sign-off run, from /usr/bin/time."""
+    """User, system and wall seconds of one sign-off run, from /usr/bin/time."""
     values = {}
     with open(path) as handle:
         for line in handle:
-            if " = " in line:
-                name, _, value = line.partition(" = ")
+            if not line.strip() or line.startswith(STATUS):
+                continue
+            name, equals, value = line.partition(" = ")
+            try:
                 values[name.strip()] = float(value)
+            except ValueError:
+                equals = ""
+            if not equals:
+                raise SystemExit(f"{path}: unparsed line {line.strip()!r}")
     missing = [name for name in ("user_s", "system_s", "wall_s") if name not in values]
     if missing:
         raise SystemExit(f"{path} lacks {', '.join(missing)}")

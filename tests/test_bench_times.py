@@ -30,6 +30,16 @@ def test_record_without_its_system_time_fails(tmp_path):
         bench_times.cpu_record(path)
 
 
+def test_record_with_an_unparsed_line_fails(tmp_path):
+    path = write(tmp_path / "signoff-docmixfe.cpu",
+                 "user_s = 7200.5\nCommand terminated by signal 9\nsystem_s = 30\nwall_s = 2400\n")
+    with pytest.raises(SystemExit, match="unparsed line"):
+        bench_times.cpu_record(path)
+    garbled = write(tmp_path / "signoff-crossing.cpu", "user_s = 7200.5\nsystem_s = ?\nwall_s = 2400\n")
+    with pytest.raises(SystemExit, match="unparsed line"):
+        bench_times.cpu_record(garbled)
+
+
 def test_totals_add_every_record(tmp_path, capsys):
     run = tmp_path / "spec" / "conv" / "tt_frf_2.0e9"
     run.mkdir(parents=True)

@@ -70,7 +70,7 @@ def test_held_levels_refuse_a_current_no_level_draws():
 
 def test_second_part_holds_each_phase_at_its_levels():
     levels = {"p": {"on": -0.2289, "idle": 0.2708}, "n": {"on": -0.2041, "idle": 0.3448}}
-    text = draw.second_part(3.7e9, levels)
+    text = draw.second_part(3.7e9, levels, {"p": (-0.28, 0.29), "n": (-0.25, 0.33)})
     assert "alter vlop_p dc = -0.228900" in text
     assert "alter vlon_p dc = 0.270800" in text
     assert "alter vlon_n dc = -0.204100" in text
@@ -80,7 +80,7 @@ def test_second_part_holds_each_phase_at_its_levels():
 
 def test_second_part_sweeps_each_pair_over_its_swing():
     levels = {"p": {"on": -0.2289, "idle": 0.2708}, "n": {"on": -0.2041, "idle": 0.3448}}
-    text = draw.second_part(3.7e9, levels, swing={"p": (-0.28, 0.29), "n": (-0.25, 0.33)})
+    text = draw.second_part(3.7e9, levels, {"p": (-0.28, 0.29), "n": (-0.25, 0.33)})
     sweeps = [line for line in text.splitlines() if line.startswith("dc voffset")]
     assert len(sweeps) == 2
     assert " vlop_p -0.280000 " in sweeps[0] and " vlon_n -0.250000 " in sweeps[1]
@@ -88,7 +88,6 @@ def test_second_part_sweeps_each_pair_over_its_swing():
     assert sweeps[0].endswith(f"{step:.6f}")
     assert text.index("swing_p.raw") < text.index("swing_n.raw") < text.index("finished = 1")
     assert "alter vlop_p dc = -0.228900" in text.split("swing_p.raw")[1]
-    assert "dc voffset" not in draw.second_part(3.7e9, levels)
 
 
 def test_deck_rests_each_phase_with_the_gates_at_vgq():
