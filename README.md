@@ -472,7 +472,10 @@ pytest cases, layout and model build. A second clean-clone run, of commit cdfa38
 only documents, the pending list, the transistor twotone bench, which no CI row runs, and a report
 script changed), gave the same values.csv in all three sign-offs to the last digit, SIGNOFF PASS in
 each, and took 21.9 minutes (1314 s, exit 0) and 161.7 CPU minutes for its sign-offs (23.0, 133.9
-and 4.8). Earlier runs counted only wall times: 326.5 minutes for the docmixfe bench runs of commit
+and 4.8). A third, of commit def98c8 (a report script that now fails on an unparsed CPU record
+line, and a signature change in model/draw.py), again gave the same values.csv files and SIGNOFF
+PASS in each, in 19.7 minutes (1180 s, exit 0) and 145.4 CPU minutes for its sign-offs (21.5, 119.8
+and 4.1) on a quieter machine. Earlier runs counted only wall times: 326.5 minutes for the docmixfe bench runs of commit
 2a81d92, which took 42.2 minutes in all.
 
 ## 8 Open items
